@@ -1,0 +1,48 @@
+* aaf whole filter: power-up with the input present, fast, slow and fast again
+.include cells.inc
+.param vdd=3.3
+
+vdd vdd 0 pwl(0 0 10u {vdd})
+ib 0 ibias 10u
+xdut vdd 0 in out ibias fast aaf
+rload out 0 10k
+cload out 0 20p
+
+* range pin through 1 kohm, 10 ns edges
+vfast fsrc 0 pwl(0 0 10u {vdd} 55u {vdd} 55.01u 0 340u 0 340.01u {vdd})
+rfast fsrc fast 1k
+
+* input level: 1.1 v, then 1.6 v in the slow range, 0.6 v across the change back to fast
+vbase base 0 pwl(0 1.1 301u 1.1 302u 1.6 340u 1.6 340.01u 0.6 360u 0.6 361u 1.1)
+
+* tones at fc/10 and 30 fc of the range, gated on whole periods
+btone src base v = (0.25*sin(2*pi*1e5*(time-30u)) + 0.2*sin(2*pi*30e6*(time-30u)))*u(time-30u)*u(50u-time)
++ + (0.25*sin(2*pi*1e4*(time-100u)) + 0.2*sin(2*pi*3e6*(time-100u)))*u(time-100u)*u(300u-time)
++ + (0.25*sin(2*pi*1e5*(time-370u)) + 0.2*sin(2*pi*30e6*(time-370u)))*u(time-370u)*u(390u-time)
+rsrc src in 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+save v(in) v(out) v(xdut.c1s) v(xdut.c2s)
+
+* a tight truncation-error bound gives ten or more points in each 30 mhz period where that tone is
+* present, at a third of the time that a 2 ns step limit over the whole run costs
+option trtol=0.1
+tran 1n 390u 0 20n
+wrdata function.dat v(in) v(out)
+echo "window fast_first 40e-6 50e-6 1e5 30e6" > windows.txt
+echo "window slow 200e-6 300e-6 1e4 3e6" >> windows.txt
+echo "window fast_again 380e-6 390e-6 1e5 30e6" >> windows.txt
+echo "change power_up 10e-6 30e-6 5e-3" >> windows.txt
+echo "change to_slow 55e-6 100e-6 5e-3" >> windows.txt
+echo "change to_fast 340e-6 360e-6 5e-3" >> windows.txt
+
+meas tran c1s_min min v(xdut.c1s)
+meas tran c2s_min min v(xdut.c2s)
+let plate_min_v = (c1s_min + c2s_min - abs(c1s_min - c2s_min)) / 2
+print plate_min_v
+.endc
+.end

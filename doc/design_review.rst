@@ -1,0 +1,103 @@
+Design review of the plan
+=========================
+
+The plan of the filter was reviewed before any circuit was designed, and fixed.
+The table keeps each finding with its failing case, its severity, the fix that
+the design carries and the test or run of this project that covers it. Rows
+DR-1 to DR-8 come from the first review. Rows SR-1 and SR-2 come from a second
+reading of the plan and the specification, in which nothing was simulated.
+
+Severity is *serious* where a binding row of the specification would fail, and
+*minor* where a budget was wrong but no row would fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR-1
+     - Fast range at typ. The bank plates' capacitance to substrate, switch
+       junctions and wiring hang about 0.45 pF on X and 0.22 pF on Y in the
+       fast range only, which puts the range ratio near 9.0.
+     - serious
+     - The bank bottom plates sit over a Metal1 shield tied to out, so their
+       capacitance lands between the floating plate and out. What remains is
+       compensated by a fractional trim capacitor in each base capacitor. All
+       estimates are in ``cells/aaf.spice``.
+     - ``ratio`` and ``ratio_mismatch`` rows of the ac bench, with the
+       estimates in.
+   * - DR-2
+     - Fast range. A keeper from c1s to out puts its resistance from X to out
+       in parallel with C1 above the keeper pole, and lowers Q and the fast
+       corner by 1.4%.
+     - serious
+     - Each keeper sits across its own bank (X to c1s, Y to c2s) and is closed
+       only in the fast range, so the bank and keeper are a dead end that
+       carries no signal current. aaf_core takes X as a port for this reason.
+     - ``ratio`` rows, and the one-off ac run with the keepers held open in
+       ``doc/notes/keepers-held-open.md``.
+   * - DR-3
+     - Change from slow to fast, or power-up, with the input present. The C2
+       bank still holds the input level, so c2s swings below vss and the
+       switch junction conducts.
+     - serious
+     - Keepers across the banks discharge them locally, with a time constant
+       of 5 us or less.
+     - ``plate_min`` row (-0.3 V) and ``settle_us`` of the function bench at
+       every corner.
+   * - DR-4
+     - fast_cold and fast_hot at 3.6 V. Rail-to-rail gate drive puts 3.6 V
+       across the thick gate oxide, 9% above its 3.3 V rating.
+     - serious
+     - The receiver, inverters, switch and keeper gates run from the clamped
+       rail vsw. The pin fast enters through a series NMOS with its gate on
+       vsw, and the PMOS wells of the range logic sit on vsw.
+     - ``gate_max`` row of the function bench at every corner.
+   * - DR-5
+     - Fast range at typ. A model built from the drawn R and C alone misses
+       the fast corner by 10 to 17%.
+     - serious
+     - The model is to take the fast-range node capacitance and the switch
+       resistance from block runs at each corner.
+     - Not built yet. The model rows stand in ``signoff/pending``.
+   * - DR-6
+     - fast_cold. 300 Ohm of output impedance at 30 MHz gives a feedthrough
+       floor of -42 dB and costs 5 degrees of phase margin.
+     - minor
+     - The output stage is sized for at most 150 Ohm at 30 MHz.
+     - ``zout_30m_ohm`` of the stability bench and the ``attenuation_fast``
+       row at every corner.
+   * - DR-7
+     - slow_hot. 300 Ohm of switch resistance lowers the slow corner by 1.3%,
+       four times its share of the ratio budget.
+     - minor
+     - Range switches of at most 100 Ohm at slow_hot.
+     - ``fc_slow`` and ``ratio`` rows at slow_hot and fast_cold.
+   * - DR-8
+     - A 1 MOhm keeper needs a wait of about 360 us in the function bench,
+       which breaks its CPU budget.
+     - minor
+     - The keepers of DR-3 remove the wait.
+     - CPU time of the function bench, recorded in the README.
+   * - SR-1
+     - ss transistors, high-resistance rppd, -40 C and 3.6 V, all inside the
+       specified ranges. A clamp set for 3.1 V at typ rises to 3.4 or 3.5 V
+       and overstresses every gate that the range logic drives. No corner
+       pairs slow transistors with 3.6 V.
+     - serious
+     - The clamp is sized against its spread at that crossing.
+     - ``gate_max_slow_3v6`` row: the function bench at slow_cold and
+       slow_hot with vdd at 3.6 V.
+   * - SR-2
+     - Slow range with the input at 1.6 V, then a change to fast with the
+       input stepping to 0.6 V. A keeper of 50 to 100 kOhm leaves the C2 bank
+       charged while Y falls, so c2s reaches -0.6 to -0.8 V.
+     - serious
+     - The C2 keeper is at most 5 kOhm at every corner.
+     - The function bench steps the input from 1.6 V to 0.6 V at the change
+       from slow to fast, and the ``plate_min_falling_input`` row holds
+       plate_min_v at or above -0.1 V.
