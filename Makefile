@@ -7,10 +7,13 @@ PYTHON ?= python3
 
 all: typ
 
-# every bench at the typical corner, then the table of figures
+# every bench at the typical corner, then the table of its rows
 typ:
 	@for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner typ || exit 1; \
+		signoff sim $(CONFIG) $$bench --corner typ > /dev/null || exit 1; \
+	done
+	@for bench in $(BENCHES); do \
+		echo; echo "## $$bench"; cat build/signoff/aaf.sim.$$bench/spec/table.md; \
 	done
 
 test: pytest signoff

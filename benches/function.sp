@@ -26,13 +26,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save v(in) v(out) v(xdut.c1s) v(xdut.c2s)
+save v(in) v(out) v(xdut.c1s) v(xdut.c2s) v(fast) v(ibias) v(vdd) v(xdut.x) v(xdut.xcore.xrange.c2_gate) v(xdut.xcore.xrange.c2_mid) v(xdut.xcore.xrange.c2a_gate) v(xdut.xcore.xrange.c2a_low) v(xdut.xcore.xrange.clamp_mid) v(xdut.xcore.xrange.drop_gate) v(xdut.xcore.xrange.drop_top) v(xdut.xcore.xrange.enable) v(xdut.xcore.xrange.enable_low) v(xdut.xcore.xrange.fast_b) v(xdut.xcore.xrange.fast_n) v(xdut.xcore.xrange.keep2_gate) v(xdut.xcore.xrange.keep2_in) v(xdut.xcore.xrange.keep2_mid) v(xdut.xcore.xrange.keep2_pgate) v(xdut.xcore.xrange.knee) v(xdut.xcore.xrange.knee_tap) v(xdut.xcore.xrange.lift_gate) v(xdut.xcore.xrange.lift_low) v(xdut.xcore.xrange.lift_mid) v(xdut.xcore.xrange.pgate) v(xdut.xcore.xrange.rx) v(xdut.xcore.xrange.sense) v(xdut.xcore.xrange.sense_tap) v(xdut.xcore.xrange.tg_ngate) v(xdut.xcore.xrange.tg_pgate) v(xdut.xcore.xrange.vlo) v(xdut.xcore.xrange.vsw) v(xdut.y)
 
 * a tight truncation-error bound gives ten or more points in each 30 mhz period where that tone is
 * present, at a third of the time that a 2 ns step limit over the whole run costs
 option trtol=0.1
 tran 1n 390u 0 20n
 wrdata function.dat v(in) v(out)
+
+* every terminal of every device in aaf_range, for gate_max_v
+wrdata gates.dat v(fast) v(ibias) v(out) v(vdd) v(xdut.c1s) v(xdut.c2s) v(xdut.x) v(xdut.xcore.xrange.c2_gate) v(xdut.xcore.xrange.c2_mid) v(xdut.xcore.xrange.c2a_gate) v(xdut.xcore.xrange.c2a_low) v(xdut.xcore.xrange.clamp_mid) v(xdut.xcore.xrange.drop_gate) v(xdut.xcore.xrange.drop_top) v(xdut.xcore.xrange.enable) v(xdut.xcore.xrange.enable_low) v(xdut.xcore.xrange.fast_b) v(xdut.xcore.xrange.fast_n) v(xdut.xcore.xrange.keep2_gate) v(xdut.xcore.xrange.keep2_in) v(xdut.xcore.xrange.keep2_mid) v(xdut.xcore.xrange.keep2_pgate) v(xdut.xcore.xrange.knee) v(xdut.xcore.xrange.knee_tap) v(xdut.xcore.xrange.lift_gate) v(xdut.xcore.xrange.lift_low) v(xdut.xcore.xrange.lift_mid) v(xdut.xcore.xrange.pgate) v(xdut.xcore.xrange.rx) v(xdut.xcore.xrange.sense) v(xdut.xcore.xrange.sense_tap) v(xdut.xcore.xrange.tg_ngate) v(xdut.xcore.xrange.tg_pgate) v(xdut.xcore.xrange.vlo) v(xdut.xcore.xrange.vsw) v(xdut.y)
 echo "window fast_first 40e-6 50e-6 1e5 30e6" > windows.txt
 echo "window slow 200e-6 300e-6 1e4 3e6" >> windows.txt
 echo "window fast_again 380e-6 390e-6 1e5 30e6" >> windows.txt
