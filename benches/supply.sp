@@ -15,7 +15,7 @@ cload out 0 20p
 .control
 set num_threads=1
 save vdd#branch
-tran 10n 100u
+tran 20n 100u
 meas tran idd_fast avg i(vdd) from=40u to=50u
 meas tran idd_slow avg i(vdd) from=90u to=100u
 let idd_ma = -500 * (idd_fast + idd_slow - abs(idd_fast - idd_slow))

@@ -75,7 +75,51 @@ The tone amplitudes, THD and the largest gate-oxide voltage are measured by the 
 
 The project rows in `signoff/aaf.toml` hold plate_min_v at or above -0.3 V and, with the input step at the change to fast, at or above -0.1 V, and gate_max_v at or below 3.3 V at every corner and at 3.6 V with slow transistors and high-resistance passives.
 
-RESULTS
+## Results
+
+The figures below come from `signoff run signoff/aaf.toml` on the committed cells, on this machine, on the schematic with estimated wiring, plate and shield capacitance. Nothing is drawn or extracted yet. Mismatch figures are 30 fixed-seed samples at typ. "open" means that the row stands in `signoff/pending`, with its reason.
+
+| Row | Limit | typ | Worst of the other corners | Status |
+|---|---|---|---|---|
+| alias rejection, whole filter (function) | at least 35 dB | 48.9 dB | 45.7 dB (fast_hot) | met at every corner |
+| -3 dB corner, fast range | 0.55 to 1.45 MHz | 1.0004 MHz | 816.5 kHz (slow_hot), 1.2005 MHz (fast_hot) | open at slow_cold and fast_cold |
+| -3 dB corner, slow range | 55 to 145 kHz | 99.96 kHz | 81.25 kHz (slow_hot), 124.1 kHz (fast_cold) | open at slow_cold and fast_cold |
+| peaking, fast range | at most 0.5 dB | 0.078 dB | 0.103 dB (fast_hot) | open at slow_cold and fast_cold |
+| peaking, slow range | at most 0.5 dB | 0.0002 dB | 0.0003 dB (fast_hot) | open at slow_cold and fast_cold |
+| peaking under mismatch, fast and slow | at most 0.5 dB | 0.079 dB, 0.0002 dB | | met |
+| attenuation at 30 MHz, fast range | at least 35 dB | 48.98 dB | 45.67 dB (fast_hot) | open at slow_cold and fast_cold |
+| attenuation at 3 MHz, slow range | at least 35 dB | 58.77 dB | 55.47 dB (fast_hot) | open at slow_cold and fast_cold |
+| range ratio | 9.7 to 10.3 | 10.008 | 9.944 (fast_hot), 10.050 (slow_hot) | open at slow_cold and fast_cold |
+| range ratio under mismatch | 9.7 to 10.3 | 10.004 to 10.014 | | met |
+| THD, fast range, 1 Vpp at 100 kHz | at most -60 dBc | | -78.8 dBc (slow_hot), -84.8 dBc (slow_cold) | met |
+| THD, slow range, 1 Vpp at 10 kHz | at most -60 dBc | | -87.6 dBc (slow_hot), -106.0 dBc (slow_cold) | met |
+| phase margin, follower into the load | at least 55 deg | 84.3 deg | 76.9 deg (fast_hot) | open at slow_cold and fast_cold |
+| supply current, load included | at most 1.6 mA | 0.718 mA | | met |
+| output noise, 1 kHz to 1 MHz (stretch) | at most 60 uV | 39.3 uV | 48.3 uV (slow_hot) | not measured at slow_cold and fast_cold |
+| output offset, mean and 3 sigma (stretch) | within 10 mV | -6.0 to +5.6 mV | | met |
+| model corner against transistors | within 5% | | | open, no model yet |
+| plate_min_v (project row) | at least -0.3 V, and -0.1 V with the input step | -0.016 V | -0.021 V (fast_hot) | met at every corner |
+| gate_max_v (project row) | at most 3.3 V | 3.058 V | 3.152 V (fast_cold), 3.225 V (slow_hot at 3.6 V) | met at every corner and at 3.6 V with slow transistors |
+
+At typ the function bench also gives a passband gain of +0.011 dB at fc/10 and a longest settling of 11.2 us (to 5 mV, after the change from fast to slow, whose bank kick pulls Y down by about 1 V). The stability bench gives 76.3 dB of loop gain, a unity-gain frequency of 22.2 MHz and 104 Ohm of closed-loop output impedance at 30 MHz (142 Ohm at fast_hot).
+
+The DC operating point of the whole filter does not converge at slow_cold and fast_cold, so the ac, stability and noise benches give no valid figure there. Every transient bench works at all five corners. The cause lies in the current-comparator knees of the vsw clamp in aaf_range (`doc/notes/operating-point-convergence.md`). A related weakness is that vsw settles at a level that depends on whether ibias arrives before vdd (`doc/notes/vsw-power-up-state.md`). signoff also notes that some ac and offset runs reached their operating point only through ngspice's transient fallback.
+
+### CPU time
+
+User CPU seconds of one ngspice run on one thread, measured with `/usr/bin/time` on the decks that the same `signoff run` wrote (offset on its first mismatch sample). The budget per corner is 120 s for function, 60 s for thd and 10 s for the others.
+
+| Bench | typ | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| function | 75.4 | 74.7 | 68.0 | 87.5 | 81.5 |
+| thd | | 14.9 | 12.9 | | |
+| supply | 5.0 | | | | |
+| stability | 1.5 | 15.3 | 0.9 | 4.9 | 2.7 |
+| noise | 2.0 | 15.7 | 1.8 | 18.1 | 1.9 |
+| ac | 2.5 | 15.4 | 2.2 | 17.3 | 1.8 |
+| offset | 1.7 | | | | |
+
+The runs over 10 s at slow_cold and fast_cold are those in which the operating point fails, and ngspice spends the time in gmin stepping, source stepping and its transient fallback.
 
 ## Use
 
