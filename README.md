@@ -51,7 +51,7 @@ One block is one SPICE subcircuit in one file under `cells/`, with the reason fo
 
 aaf_core has the port `x` in addition to the ports of the plan, because the C1 keeper sits across its own bank from X to c1s. The inverting input `inn` is tied to `out` in aaf, so the stability bench can break the loop there without touching the core.
 
-The range switches sit on the low-impedance side of each bank. In the slow range a transmission gate ties c1s to out and a stacked NMOS pair ties c2s to vss. In the fast range both switches are open and a keeper shorts each bank across its own plates, so the floating plate follows its top plate and no junction is forward-biased after a change of range. The C2 keeper is at most 4.8 kOhm at every corner and at the crossings that were run. Every gate that the range logic drives swings between the clamped rails vlo and vsw (vsw at most 3.2 V at 3.6 V supply), and `fast` enters through a series NMOS with its gate on vsw.
+The range switches sit on the low-impedance side of each bank. In the slow range a transmission gate ties c1s to out and a stacked NMOS pair ties c2s to vss. In the fast range both switches are open and a keeper shorts each bank across its own plates, so the floating plate follows its top plate and no junction is forward-biased after a change of range. Every gate that the range logic drives swings between the clamped rails vlo and vsw, and `fast` enters through a series NMOS with its gate on vsw. In hand-run decks of the range block at the five corners and the crossings, the C2 keeper was at most 4.74 kOhm and vsw at most 3.197 V.
 
 The bank bottom plates sit over a Metal1 shield tied to out, so their capacitance to substrate lands between the floating plate and out. The top cell carries this and the other estimates as plain capacitors, outside aaf_core, so that LVS of the core will later see only devices. The fractional trim capacitors in C1 base and C2 base compensate the capacitance that hangs on X and Y in the fast range only (see `doc/notes/ratio-trim.md`).
 

@@ -1,5 +1,5 @@
 # Range ratio before the trim
 
-The first cut carried the estimated wiring and plate capacitance of the top cell and a first trim of 1.0 pF in C1 base and 0.8 pF in C2 base. The ac bench gave a ratio of 9.947 at typ, 9.876 at fast_hot and 9.985 at slow_cold. The fast corner sat 0.7% low at typ, because the fast-range capacitance at X and Y (switch and keeper junctions, keeper channels, the amplifier input) and the finite bandwidth of the amplifier lower the fast corner only.
+The first cut carried the estimated wiring and plate capacitance of the top cell and a first trim of 1.0 pF in C1 base and 0.8 pF in C2 base. The ac bench gave a ratio of 9.947 at typ, 9.876 at fast_hot and 9.985 at slow_cold (signoff sim on a scratch copy of the project with `gmin=1e-15` added to the options, so that the operating point converged at slow_cold). The fast corner sat 0.7% low at typ, because the fast-range capacitance at X and Y (switch and keeper junctions, keeper channels, the amplifier input) and the finite bandwidth of the amplifier lower the fast corner only.
 
-The trim capacitors now take 0.78% out of both base capacitors (C1 trim 24.95 um square, 0.938 pF, C2 trim 22.59 um square, 0.769 pF), which keeps C1 = 2 C2 and so keeps Q. The fast corner rises by about 0.78% and the slow one by a tenth of that. The ratio is 10.008 at typ and lies between 9.944 and 10.05 over the corners (ac bench, single runs at each corner).
+The trim capacitors now take 0.78% out of both base capacitors (C1 trim 24.95 um square, 0.938 pF, C2 trim 22.59 um square, 0.769 pF), which keeps C1 = 2 C2 and so keeps Q. The fast corner rises by about 0.78% and the slow one by a tenth of that. The ratio is now 10.008 at typ, 10.050 at slow_hot and 9.944 at fast_hot (signoff run). It is not measured at slow_cold and fast_cold, where the operating point fails (`doc/notes/operating-point-convergence.md`).
