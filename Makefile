@@ -32,3 +32,32 @@ gmid-corners:
 
 clean:
 	rm -rf build
+
+# layout
+LAYOUT_PYTHON ?= build/venv/bin/python
+DRC_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+
+.PHONY: layout lvs-schematic drc
+
+# the kit's PCells need KLayout's python, gdstk comes from PyPI
+layout:
+	@test -x $(LAYOUT_PYTHON) || { $(PYTHON_EXE) -m venv --system-site-packages build/venv && build/venv/bin/python -m pip install -q gdstk; }
+	@mkdir -p build/layout/tmp
+	TMPDIR=$(CURDIR)/build/layout/tmp PYTHONDONTWRITEBYTECODE=1 $(LAYOUT_PYTHON) layout/aaf_core.py build/layout/aaf_core.gds
+	TMPDIR=$(CURDIR)/build/layout/tmp PYTHONDONTWRITEBYTECODE=1 $(LAYOUT_PYTHON) layout/ota.py build/layout/aaf_ota.gds
+
+lvs-schematic:
+	$(PYTHON) layout/netlist.py aaf_core build/lvs/aaf_core.spice
+	$(PYTHON) layout/netlist.py aaf_ota build/lvs/aaf_ota.spice
+
+drc: layout
+	$(PYTHON_EXE) $(DRC_DECK) --path=build/layout/aaf_core.gds --topcell=aaf_core --mp=1 --density_thr=1 --no_density --run_dir=build/drc
+
+# operating-point count: every bench that starts from a DC operating point, at every corner and sample
+.PHONY: op-count
+op-count:
+	@mkdir -p build
+	signoff sim $(CONFIG) op ac stability noise offset -j 6 --out build/signoff/op_count > build/op_count.txt 2>&1 || true
+	@echo "runs $$(ls build/signoff/op_count/spec/*/*/run.log | wc -l)," \
+		"transient fallbacks $$(grep -l 'Transient op started' build/signoff/op_count/spec/*/*/run.log | wc -l)," \
+		"failed runs $$(grep -c 'runs failed\|gave no value' build/op_count.txt)"

@@ -1,9 +1,11 @@
 * aaf ac response, fast and slow range
+.include models.inc
 .include cells.inc
 .param vdd=3.3
 
 vdd vdd 0 {vdd}
 ib 0 ibias 10u
+cib ibias 0 2p  ; pin and outside source
 vin src 0 dc 1.1 ac 1
 rsrc src in 50
 vfast fsrc 0 {vdd}

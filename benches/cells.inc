@@ -6,3 +6,4 @@
 .include ../cells/aaf_comp.spice
 .include ../cells/aaf_bias.spice
 .include ../cells/aaf_range.spice
+.include ../cells/aaf_rails.spice

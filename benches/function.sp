@@ -1,9 +1,11 @@
 * aaf whole filter: power-up with the input present, fast, slow and fast again
+.include models.inc
 .include cells.inc
 .param vdd=3.3
 
 vdd vdd 0 pwl(0 0 10u {vdd})
 ib 0 ibias 10u
+cib ibias 0 2p  ; pin and outside source
 xdut vdd 0 in out ibias fast aaf
 rload out 0 10k
 cload out 0 20p
@@ -26,7 +28,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save v(in) v(out) v(xdut.c1s) v(xdut.c2s) v(fast) v(ibias) v(vdd) v(xdut.x) v(xdut.xcore.xrange.c2_gate) v(xdut.xcore.xrange.c2_mid) v(xdut.xcore.xrange.c2a_gate) v(xdut.xcore.xrange.c2a_low) v(xdut.xcore.xrange.clamp_mid) v(xdut.xcore.xrange.drop_gate) v(xdut.xcore.xrange.drop_top) v(xdut.xcore.xrange.enable) v(xdut.xcore.xrange.enable_low) v(xdut.xcore.xrange.fast_b) v(xdut.xcore.xrange.fast_n) v(xdut.xcore.xrange.keep2_gate) v(xdut.xcore.xrange.keep2_in) v(xdut.xcore.xrange.keep2_mid) v(xdut.xcore.xrange.keep2_pgate) v(xdut.xcore.xrange.knee) v(xdut.xcore.xrange.knee_tap) v(xdut.xcore.xrange.lift_gate) v(xdut.xcore.xrange.lift_low) v(xdut.xcore.xrange.lift_mid) v(xdut.xcore.xrange.pgate) v(xdut.xcore.xrange.rx) v(xdut.xcore.xrange.sense) v(xdut.xcore.xrange.sense_tap) v(xdut.xcore.xrange.tg_ngate) v(xdut.xcore.xrange.tg_pgate) v(xdut.xcore.xrange.vlo) v(xdut.xcore.xrange.vsw) v(xdut.y)
+save v(in) v(fast) v(ibias) v(out) v(vdd) v(xdut.c1s) v(xdut.c2s) v(xdut.x) v(xdut.xcore.vlo) v(xdut.xcore.vsw) v(xdut.xcore.xota.biasn) v(xdut.xcore.xota.biasp) v(xdut.xcore.xota.gn) v(xdut.xcore.xota.gp) v(xdut.xcore.xota.tail) v(xdut.xcore.xota.xbias.biasp_low) v(xdut.xcore.xota.xbias.cas_n) v(xdut.xcore.xota.xbias.cas_p) v(xdut.xcore.xota.xbias.cascode) v(xdut.xcore.xota.xbias.pbias) v(xdut.xcore.xota.xbias.pquiet) v(xdut.xcore.xota.xbias.quiet_low) v(xdut.xcore.xota.xbias.sink) v(xdut.xcore.xota.xbias.sink_high) v(xdut.xcore.xota.xinput.mirror) v(xdut.xcore.xota.xoutput.stackn) v(xdut.xcore.xota.xoutput.stackp) v(xdut.xcore.xrange.c2_gate) v(xdut.xcore.xrange.c2_mid) v(xdut.xcore.xrange.c2a_gate) v(xdut.xcore.xrange.c2a_low) v(xdut.xcore.xrange.fast_b) v(xdut.xcore.xrange.fast_n) v(xdut.xcore.xrange.keep2_gate) v(xdut.xcore.xrange.keep2_in) v(xdut.xcore.xrange.keep2_mid) v(xdut.xcore.xrange.keep2_pgate) v(xdut.xcore.xrange.rx) v(xdut.xcore.xrange.tg_ngate) v(xdut.xcore.xrange.tg_pgate) v(xdut.y)
 
 * a tight truncation-error bound gives ten or more points in each 30 mhz period where that tone is
 * present, at a third of the time that a 2 ns step limit over the whole run costs
@@ -34,8 +36,8 @@ option trtol=0.1
 tran 1n 390u 0 20n
 wrdata function.dat v(in) v(out)
 
-* every terminal of every device in aaf_range, for gate_max_v
-wrdata gates.dat v(fast) v(ibias) v(out) v(vdd) v(xdut.c1s) v(xdut.c2s) v(xdut.x) v(xdut.xcore.xrange.c2_gate) v(xdut.xcore.xrange.c2_mid) v(xdut.xcore.xrange.c2a_gate) v(xdut.xcore.xrange.c2a_low) v(xdut.xcore.xrange.clamp_mid) v(xdut.xcore.xrange.drop_gate) v(xdut.xcore.xrange.drop_top) v(xdut.xcore.xrange.enable) v(xdut.xcore.xrange.enable_low) v(xdut.xcore.xrange.fast_b) v(xdut.xcore.xrange.fast_n) v(xdut.xcore.xrange.keep2_gate) v(xdut.xcore.xrange.keep2_in) v(xdut.xcore.xrange.keep2_mid) v(xdut.xcore.xrange.keep2_pgate) v(xdut.xcore.xrange.knee) v(xdut.xcore.xrange.knee_tap) v(xdut.xcore.xrange.lift_gate) v(xdut.xcore.xrange.lift_low) v(xdut.xcore.xrange.lift_mid) v(xdut.xcore.xrange.pgate) v(xdut.xcore.xrange.rx) v(xdut.xcore.xrange.sense) v(xdut.xcore.xrange.sense_tap) v(xdut.xcore.xrange.tg_ngate) v(xdut.xcore.xrange.tg_pgate) v(xdut.xcore.xrange.vlo) v(xdut.xcore.xrange.vsw) v(xdut.y)
+* every terminal of every device in aaf_core, for gate_max_v
+wrdata gates.dat v(fast) v(ibias) v(out) v(vdd) v(xdut.c1s) v(xdut.c2s) v(xdut.x) v(xdut.xcore.vlo) v(xdut.xcore.vsw) v(xdut.xcore.xota.biasn) v(xdut.xcore.xota.biasp) v(xdut.xcore.xota.gn) v(xdut.xcore.xota.gp) v(xdut.xcore.xota.tail) v(xdut.xcore.xota.xbias.biasp_low) v(xdut.xcore.xota.xbias.cas_n) v(xdut.xcore.xota.xbias.cas_p) v(xdut.xcore.xota.xbias.cascode) v(xdut.xcore.xota.xbias.pbias) v(xdut.xcore.xota.xbias.pquiet) v(xdut.xcore.xota.xbias.quiet_low) v(xdut.xcore.xota.xbias.sink) v(xdut.xcore.xota.xbias.sink_high) v(xdut.xcore.xota.xinput.mirror) v(xdut.xcore.xota.xoutput.stackn) v(xdut.xcore.xota.xoutput.stackp) v(xdut.xcore.xrange.c2_gate) v(xdut.xcore.xrange.c2_mid) v(xdut.xcore.xrange.c2a_gate) v(xdut.xcore.xrange.c2a_low) v(xdut.xcore.xrange.fast_b) v(xdut.xcore.xrange.fast_n) v(xdut.xcore.xrange.keep2_gate) v(xdut.xcore.xrange.keep2_in) v(xdut.xcore.xrange.keep2_mid) v(xdut.xcore.xrange.keep2_pgate) v(xdut.xcore.xrange.rx) v(xdut.xcore.xrange.tg_ngate) v(xdut.xcore.xrange.tg_pgate) v(xdut.y)
 echo "window fast_first 40e-6 50e-6 1e5 30e6" > windows.txt
 echo "window slow 200e-6 300e-6 1e4 3e6" >> windows.txt
 echo "window fast_again 380e-6 390e-6 1e5 30e6" >> windows.txt

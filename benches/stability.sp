@@ -1,9 +1,11 @@
 * aaf_core as a follower into the load, loop broken at inn
+.include models.inc
 .include cells.inc
 .param vdd=3.3
 
 vdd vdd 0 {vdd}
 ib 0 ibias 10u
+cib ibias 0 2p  ; pin and outside source
 vcm inp 0 1.1
 vfast fsrc 0 {vdd}
 rfast fsrc fast 1k

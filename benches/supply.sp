@@ -1,9 +1,11 @@
 * aaf idle supply current, both ranges, from a transient
+.include models.inc
 .include cells.inc
 .param vdd=3.3
 
 vdd vdd 0 pwl(0 0 10u {vdd})
 ib 0 ibias 10u
+cib ibias 0 2p  ; pin and outside source
 vin src 0 1.1
 rsrc src in 50
 vfast fsrc 0 pwl(0 0 10u {vdd} 50u {vdd} 50.01u 0)

@@ -1,9 +1,11 @@
 * aaf distortion, 1 vpp at fc/10 centred at 1.1 v, fast then slow range
+.include models.inc
 .include cells.inc
 .param vdd=3.3
 
 vdd vdd 0 pwl(0 0 10u {vdd})
 ib 0 ibias 10u
+cib ibias 0 2p  ; pin and outside source
 vfast fsrc 0 pwl(0 0 10u {vdd} 60u {vdd} 60.01u 0)
 rfast fsrc fast 1k
 xdut vdd 0 in out ibias fast aaf

@@ -1,17 +1,34 @@
 .subckt aaf_bias vdd vss ibias tail gp gn biasn biasp
 
 * reference
-xm0 ibias ibias vss vss sg13_hv_nmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; fixed, aaf_range mirrors it too
+xm0 ibias ibias vss vss sg13_hv_nmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; the pin, 10 uA
 
 * nmos legs from ibias
 xm5 cascode ibias vss vss sg13_hv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 5 uA
-xm14 pquiet ibias vss vss sg13_hv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 5 uA
-xm7 biasp ibias vss vss sg13_hv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 5 uA
+xm14 quiet_low ibias vss vss sg13_hv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 5 uA
+xm7 biasp_low ibias vss vss sg13_hv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 5 uA
 
-* cascode of xm5
-* its gate sits on the sink diode of the quiet family, so pbias and the tail do not follow vdd through the
-* output conductance of xm5.
-xm16 pbias sink cascode vss sg13_hv_nmos w=28u l=1u ng=4 ad=5.32p as=7.42p pd=29.52u ps=44.12u ; gm/ID 20, 5 uA
+* cascode gates, 0.9 and 0.1 of vdd
+* The amplifier has its own divider. On the rails of the range block the filter's operating point
+* fell back to a transient at slow_cold under mismatch.
+xrc1 vdd cas_n vss rppd w=0.5u l=77u b=0 ; 40 kohm unit, 9 uA at 3.6 V
+xrc2 cas_n cas_2 vss rppd w=0.5u l=77u b=0
+xrc3 cas_2 cas_3 vss rppd w=0.5u l=77u b=0
+xrc4 cas_3 cas_4 vss rppd w=0.5u l=77u b=0
+xrc5 cas_4 cas_5 vss rppd w=0.5u l=77u b=0
+xrc6 cas_5 cas_6 vss rppd w=0.5u l=77u b=0
+xrc7 cas_6 cas_7 vss rppd w=0.5u l=77u b=0
+xrc8 cas_7 cas_8 vss rppd w=0.5u l=77u b=0
+xrc9 cas_8 cas_p vss rppd w=0.5u l=77u b=0
+xrc10 cas_p vss vss rppd w=0.5u l=77u b=0
+
+* cascodes
+* Without ibias the pmos diodes above the nmos legs float up to vdd, and the legs' drains would put
+* up to 3.5 V across the gate oxide of xm14, xm7 and xm12. xm16 had its gate on the sink diode of the
+* quiet family, which left it 3.34 V from gate to drain at fast_hot before ibias arrived.
+xm17 pquiet cas_n quiet_low vss sg13_hv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; holds quiet_low a threshold under cas_n
+xm18 biasp cas_n biasp_low vss sg13_hv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; holds biasp_low a threshold under cas_n
+xm16 pbias cas_n cascode vss sg13_hv_nmos w=28u l=1u ng=4 ad=5.32p as=7.42p pd=29.52u ps=44.12u ; gm/ID 20, 5 uA
 
 * tail family
 xm8 pbias pbias vdd vdd sg13_hv_pmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u ; gm/ID 10, 5 uA
@@ -23,7 +40,8 @@ xm11 biasn pbias vdd vdd sg13_hv_pmos w=24u l=2u ng=1 ad=8.16p as=8.16p pd=48.68
 * reach gn twice with opposite signs and cancel.
 xm15 pquiet pquiet vdd vdd sg13_hv_pmos w=9.75u l=4u ng=1 ad=3.315p as=3.315p pd=20.18u ps=20.18u ; gm/ID 5, 5 uA
 xm10 gp pquiet vdd vdd sg13_hv_pmos w=19.5u l=4u ng=2 ad=3.705p as=6.63p pd=20.26u ps=40.36u ; 10 uA
-xm12 sink pquiet vdd vdd sg13_hv_pmos w=19.5u l=4u ng=2 ad=3.705p as=6.63p pd=20.26u ps=40.36u ; 10 uA
+xm12 sink_high pquiet vdd vdd sg13_hv_pmos w=19.5u l=4u ng=2 ad=3.705p as=6.63p pd=20.26u ps=40.36u ; 10 uA
+xm19 sink cas_p sink_high vdd sg13_hv_pmos w=19.5u l=1u ng=2 ad=3.705p as=6.63p pd=20.26u ps=40.36u ; keeps xm12's drain a threshold above cas_p
 xm13 sink sink vss vss sg13_hv_nmos w=5.5u l=4u ng=1 ad=1.87p as=1.87p pd=11.68u ps=11.68u ; gm/ID 5, 10 uA
 xm6 gn sink vss vss sg13_hv_nmos w=5.5u l=4u ng=1 ad=1.87p as=1.87p pd=11.68u ps=11.68u ; 10 uA
 
