@@ -1,9 +1,9 @@
 CONFIG := signoff/aaf.toml
-BENCHES := function ac thd stability supply noise offset
+BENCHES := function ac thd stability supply noise offset powerup op
 CORNERS := typ slow_cold slow_hot fast_cold fast_hot
 PYTHON ?= python3
 
-.PHONY: all typ test pytest signoff gmid gmid-corners clean
+.PHONY: all typ test pytest signoff signoff-core gmid gmid-corners clean $(addprefix bench-,$(BENCHES))
 
 all: typ
 
@@ -16,13 +16,21 @@ typ:
 		echo; echo "## $$bench"; cat build/signoff/aaf.sim.$$bench/spec/table.md; \
 	done
 
-test: pytest signoff
+# one bench alone under plain ngspice with the kit's typical models, in build/bench-NAME
+$(addprefix bench-,$(BENCHES)): bench-%:
+	@mkdir -p build/$@
+	cd build/$@ && cp ../../benches/.spiceinit . && PDK=ihp-sg13g2 ngspice -b ../../benches/$*.sp
+
+test: pytest signoff signoff-core
 
 pytest:
 	$(PYTHON) -m pytest -q
 
 signoff:
 	signoff run $(CONFIG)
+
+signoff-core: layout lvs-schematic
+	signoff run signoff/aaf_core.toml
 
 gmid:
 	$(PYTHON) scripts/gmid.py --corner typ

@@ -6,6 +6,8 @@ The table keeps each finding with its failing case, its severity, the fix that
 the design carries and the test or run of this project that covers it. Rows
 DR-1 to DR-8 come from the first review. Rows SR-1 and SR-2 come from a second
 reading of the plan and the specification, in which nothing was simulated.
+Rows FC-1 to FC-6 come from the review of the first cut, which ran probe
+decks on the whole filter.
 
 Severity is *serious* where a binding row of the specification would fail, and
 *minor* where a budget was wrong but no row would fail.
@@ -103,3 +105,49 @@ Severity is *serious* where a binding row of the specification would fail, and
      - The function bench steps the input from 1.6 V to 0.6 V at the change
        from slow to fast, and the ``plate_min_falling_input`` row holds
        plate_min_v at or above -0.1 V.
+   * - FC-1
+     - slow_cold and fast_cold, fast range. The rails of the range block came
+       from two current-comparator knees loaded by ratioed stages, and the
+       filter's operating point fell back to a transient, at slow_cold
+       under mismatch on a false state with out - in near +40 mV.
+     - serious
+     - aaf_rails takes vsw and vlo from one rppd divider held by MIM
+       capacitors in the inverse ratio, with no bias current. The range
+       stages are complementary, the switches are 1.5 times wider, and the
+       amplifier's cascodes have a divider of their own.
+     - ``op`` bench rows at every corner and 30 samples at typ, slow_cold
+       and fast_cold, and ``make op-count``. Two samples of 170 runs still
+       fall back at slow_cold, so the item stays open
+       (``doc/notes/rails-operating-point.md``).
+   * - FC-2
+     - fast_cold, ibias arriving after vdd. vsw was fed from ibias and the
+       receiver of fast saw 3.6 V.
+     - serious
+     - The rails need no bias. With ibias absent the nmos legs of aaf_bias
+       put up to 3.5 V on their gates, so they are cascoded
+       (``doc/notes/bias-without-ibias.md``).
+     - ``gate_max_late_bias`` rows of the ``powerup`` bench, at every corner
+       and at 3.6 V with slow transistors.
+   * - FC-3
+     - Input overload across the range changes at 3.6 V. gate_max_v covered
+       aaf_range only.
+     - serious
+     - gate_max_v now covers every device of aaf_core.
+     - ``gate_max`` rows of the function bench. The overload bench is not
+       built yet and stands open in ``signoff/pending``.
+   * - FC-4
+     - Input at a rail before vdd rises.
+     - minor
+     - Absolute maximum ratings in the datasheet, not written yet.
+     - open in ``signoff/pending``
+   * - FC-5
+     - Supply rejection of -14.5 dB at 10 MHz.
+     - minor
+     - A psrr bench with its curve in the datasheet, not built yet.
+     - open in ``signoff/pending``
+   * - FC-6
+     - Two levels of vsw after power-up.
+     - minor
+     - Closed with FC-1 and FC-2. vsw is 0.8667 of vdd 5 us after the ramp
+       at every corner, with ibias absent.
+     - ``vsw_ratio`` of the ``powerup`` bench.

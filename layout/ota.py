@@ -379,6 +379,7 @@ def amplifier():
 
     # cascode divider, ten rppd in a column right of the quiet family
     # the chain from vdd to vss has both ends on the top heads, and cas_n and cas_p are tapped at the bottom
+    # a pitch of 1.4 um keeps the SalBlock and EXTBlock of neighbours 0.5 um apart (Sal.b, EXTB.b)
     pitch, bottom = 1.4, 9.0
     left = p4.box[2] + 2.1
     nets = ["vdd", "cas_n", "cas_2", "cas_3", "cas_4", "cas_5", "cas_6", "cas_7", "cas_8", "cas_p", "vss"]
