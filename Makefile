@@ -8,7 +8,7 @@ PYTHON ?= python3
 all: typ
 
 # every bench at the typical corner, then the table of its rows
-typ:
+typ: layout lvs-schematic
 	@for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner typ > /dev/null || exit 1; \
 	done
@@ -26,7 +26,7 @@ test: pytest signoff signoff-core
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: layout lvs-schematic
 	signoff run $(CONFIG)
 
 signoff-core: layout lvs-schematic
@@ -61,11 +61,19 @@ lvs-schematic:
 drc: layout
 	$(PYTHON_EXE) $(DRC_DECK) --path=build/layout/aaf_core.gds --topcell=aaf_core --mp=1 --density_thr=1 --no_density --run_dir=build/drc
 
-# operating-point count: every bench that starts from a DC operating point, at every corner and sample
+# operating-point count: every bench that starts from a DC operating point, at every corner, with the
+# mismatch samples of the op bench at typ, slow_cold and fast_cold
 .PHONY: op-count
-op-count:
+op-count: layout lvs-schematic
 	@mkdir -p build
-	signoff sim $(CONFIG) op ac stability noise offset -j 6 --out build/signoff/op_count > build/op_count.txt 2>&1 || true
-	@echo "runs $$(ls build/signoff/op_count/spec/*/*/run.log | wc -l)," \
-		"transient fallbacks $$(grep -l 'Transient op started' build/signoff/op_count/spec/*/*/run.log | wc -l)," \
+	signoff sim $(CONFIG) ac stability noise offset -j 6 --out build/signoff/op_count > build/op_count.txt 2>&1 || true
+	signoff sim $(CONFIG) op --corner typ,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 -j 6 --out build/signoff/op_count_corners >> build/op_count.txt 2>&1 || true
+	signoff sim $(CONFIG) op --corner typ,slow_cold,fast_cold -j 6 --out build/signoff/op_count_samples >> build/op_count.txt 2>&1 || true
+	@echo "runs $$(ls build/signoff/op_count*/spec/*/*/run.log | wc -l)," \
+		"transient fallbacks $$(grep -l 'Transient op started' build/signoff/op_count*/spec/*/*/run.log | wc -l)," \
 		"failed runs $$(grep -c 'runs failed\|gave no value' build/op_count.txt)"
+
+# picture of the drawn core for the documents (doc/aaf_core_layout.png is committed from this)
+.PHONY: layout-png
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/aaf_core.gds doc/aaf_core_layout.png

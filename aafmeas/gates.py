@@ -111,8 +111,11 @@ def read_instance(bench, instance):
     return nodes[:-1], nodes[-1], global_nets
 
 
-def devices(subckts, global_nets, instance, nets, model):
-    """Every kit MOS below the instance as [(path, model, [d, g, s, b] nets)], and every instance path."""
+def devices(subckts, global_nets, instance, nets, model, flat=""):
+    """Every kit MOS below the instance as [(path, model, [d, g, s, b] nets)], and every instance path.
+
+    Below the instance path flat, inner nets are named as in an extracted netlist (x1.n becomes x1_n).
+    """
     found, paths = [], set()
 
     def walk(path, name, nets, parents):
@@ -131,7 +134,10 @@ def devices(subckts, global_nets, instance, nets, model):
                 return mapping[net]
             if net in global_nets:
                 return net
-            return f"{path}.{net}"
+            local = f"{path}.{net}"
+            if flat and local.startswith(flat + "."):
+                return flat + "." + local[len(flat) + 1:].replace(".", "_")
+            return local
 
         for child, nodes, kind in instances:
             child_path = f"{path}.{child}"
@@ -152,7 +158,12 @@ def devices(subckts, global_nets, instance, nets, model):
 def block_devices(args):
     nets, model, bench_globals = read_instance(args.bench, args.instance)
     subckts, global_nets = read_cells(args.cells)
-    found, paths = devices(subckts, global_nets | bench_globals, args.instance, nets, model)
+    flat = ".".join(part for part in [args.instance.lower(), args.flat.lower()] if part) if args.flat else ""
+    if flat:
+        _, flat_paths = devices(subckts, global_nets | bench_globals, args.instance, nets, model)
+        if flat not in flat_paths:
+            raise ValueError(f"no instance {flat} in the hierarchy")
+    found, paths = devices(subckts, global_nets | bench_globals, args.instance, nets, model, flat)
     block = ".".join(part for part in [args.instance.lower(), args.block.lower()] if part)
     if block not in paths:
         raise ValueError(f"no instance {block} in the hierarchy")
@@ -183,6 +194,7 @@ def main(argv=None):
     parser.add_argument("--cells", type=Path, required=True)
     parser.add_argument("--instance", default="xdut")
     parser.add_argument("--block", default="", help="instance path below the instance, such as xcore.xrange")
+    parser.add_argument("--flat", default="", help="instance path of an extracted cell, such as xcore")
     output = parser.add_mutually_exclusive_group(required=True)
     output.add_argument("--nets", action="store_true", help="print the vectors that the deck must write")
     output.add_argument("--data", type=Path, help="wrdata file of the run")

@@ -27,13 +27,13 @@ xc1a4 x out cap_cmim w=25.77u l=25.77u
 xc1a5 x out cap_cmim w=25.77u l=25.77u
 xc1a6 x out cap_cmim w=25.77u l=25.77u
 xc1a7 x out cap_cmim w=25.77u l=25.77u
-xc1t x out cap_cmim w=24.95u l=24.95u
+xc1t x out cap_cmim w=22.75u l=22.75u
 
 * c2 base: 3 units and a trim from y to vss
 xc2a1 y vss cap_cmim w=25.77u l=25.77u
 xc2a2 y vss cap_cmim w=25.77u l=25.77u
 xc2a3 y vss cap_cmim w=25.77u l=25.77u
-xc2t y vss cap_cmim w=22.59u l=22.59u
+xc2t y vss cap_cmim w=21.40u l=21.40u
 
 * c1 bank, 72 units, floating plate c1s
 xc1b01 x c1s cap_cmim w=25.77u l=25.77u

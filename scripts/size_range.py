@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sizes of the range switches, keepers and rail knees of aaf_range, from swept on-resistance.
+"""Sizes of the range switches and keepers of aaf_range, from swept on-resistance.
 
 Usage: python3 scripts/size_range.py
 
@@ -22,12 +22,9 @@ CORNERS = {
     "fast_hot": ("ff", 125),
 }
 
-# rails at slow_hot and vdd = 3.0 V, where the switches are weakest, and at ss, 125 C and
-# 3.6 V, where vlo is lifted and the transmission gate is weakest in mid-range
-VSW_SLOW_HOT = 2.95
-VLO_SLOW_HOT = 0.0
-VSW_LIFTED = 3.2
-VLO_LIFTED = 0.47
+# rails of aaf_rails at slow_hot and vdd = 3.0 V, where the switches are weakest
+VSW_SLOW_HOT = 3.0 * 26 / 30
+VLO_SLOW_HOT = 3.0 * 3 / 30
 
 SWITCH_OHM = 100.0
 SWITCH_MARGIN = 0.9
@@ -36,13 +33,9 @@ KEEPER_MARGIN = 0.8
 C1_KEEPER_OHM = 20e3
 SIGNAL = [round(0.5 + 0.1 * step, 2) for step in range(13)]
 WIDTH_UM = 10.0
-VSW_MAX = 3.2
 
 # sizes in cells/aaf_range.spice
-CELL = {
-    "xmtn w": 52, "xmtp w": 136, "xmc2a/xmc2b w": 68, "xmka/xmkb w": 2, "xmkp w": 3, "xmk1 w": 2,
-    "vsw divider top:bottom": (10, 13), "vlo knee divider top:bottom": (9, 13),
-}
+CELL = {"xmtn w": 78, "xmtp w": 204, "xmc2a/xmc2b w": 80, "xmka/xmkb w": 2, "xmkp w": 3, "xmk1 w": 2}
 
 
 def device(name, kind, drain, gate, source, bulk, width, length):
@@ -100,19 +93,16 @@ def main():
         shutil.copy(init, folder / ".spiceinit")
         nmos = channel_ohm_um(folder, "slow_hot", "nmos", VSW_SLOW_HOT, False)
         pmos = channel_ohm_um(folder, "slow_hot", "pmos", VLO_SLOW_HOT, True)
-        lifted = (channel_ohm_um(folder, "slow_hot", "nmos", VSW_LIFTED, False),
-                  channel_ohm_um(folder, "slow_hot", "pmos", VLO_LIFTED, True))
         sizes = {}
 
-        # c1 transmission gate: the pmos (well on out) width that a given nmos width needs in
-        # both rail conditions, then the pair with the least junction and overlap capacitance
-        # at c1s, taking a micron of pmos as half a micron of nmos
+        # c1 transmission gate: the pmos (well on out) width that a given nmos width needs, then
+        # the pair with the least junction and overlap capacitance at c1s, taking a micron of
+        # pmos as half a micron of nmos
         target = SWITCH_OHM * SWITCH_MARGIN
         best = None
         for nmos_width in range(30, 81, 2):
-            needed = [pmos_table[v] * (1 / target - nmos_width / nmos_table[v])
-                      for nmos_table, pmos_table in ((nmos, pmos), lifted) for v in SIGNAL]
-            if min(nmos_width / nmos_table[0.5] for nmos_table in (nmos, lifted[0])) < 1 / target:
+            needed = [pmos[v] * (1 / target - nmos_width / nmos[v]) for v in SIGNAL]
+            if nmos_width / nmos[0.5] < 1 / target:
                 continue
             pmos_width = max(needed)
             cost = nmos_width + pmos_width / 2
@@ -134,25 +124,9 @@ def main():
         # c1 keeper: one nmos, worst at the top of the signal range
         sizes["xmk1 w"] = nmos[1.7] / C1_KEEPER_OHM
 
-        # knees: divider ratio puts the highest corner at VSW_MAX
-        for label, width, length, current in (("vsw divider top:bottom", 1, 4, 1.5e-6),
-                                              ("vlo knee divider top:bottom", 1, 2, 2.5e-6)):
-            voltages = {corner: gate_voltage(folder, corner, width, length, current) for corner in CORNERS}
-            ratio = VSW_MAX / max(voltages.values())
-            print(f"{label}: sense pmos {width}/{length} um at {current * 1e6:.1f} uA, gate voltage "
-                  + ", ".join(f"{corner} {value:.3f} V" for corner, value in voltages.items()))
-            print(f"  divider ratio {ratio:.3f}, knee {min(voltages.values()) * ratio:.2f} to {VSW_MAX:.2f} V")
-            top, bottom = CELL[label]
-            sizes[label] = (1, ratio - 1)
-            CELL[label] = (1, bottom / top)
-
     print(f"{'size':28s} {'computed':>10s} {'cell':>10s}")
     for name, value in sizes.items():
-        cell = CELL[name]
-        if isinstance(value, tuple):
-            print(f"{name:28s} {'1:%.3f' % value[1]:>10s} {'1:%.3f' % cell[1]:>10s}")
-        else:
-            print(f"{name:28s} {value:9.1f}u {cell:9.1f}u")
+        print(f"{name:28s} {value:9.1f}u {CELL[name]:9.1f}u")
 
 
 if __name__ == "__main__":

@@ -120,3 +120,17 @@ def test_missing_instance_fails(tmp_path, capsys):
     captured = capsys.readouterr()
     assert code == 1
     assert "0 instance lines of xdut" in captured.err
+
+
+def test_nets_of_an_extracted_cell(capsys):
+    code, out, error = run(capsys, "--nets", "--flat", "xstage")
+    assert code == 0, error
+    assert out.split() == ["v(fastpin)", "v(supply)", "v(xdut.xstage.node)", "v(xdut.xstage.xlogic_bias)",
+                           "v(xdut.xstage.xlogic_nb)"]
+
+
+def test_unknown_extracted_cell_fails(capsys):
+    code, out, error = run(capsys, "--nets", "--flat", "xnone")
+    assert code == 1
+    assert out == ""
+    assert "no instance xdut.xnone" in error

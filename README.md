@@ -20,7 +20,8 @@ Q is set by a capacitor ratio alone. The pin `fast` selects a corner of 1 MHz (h
                  |   keeper X-c1s      |   keeper Y-c2s          |     -               |  |
                  +-- [TG to out]       +-- [NMOS to vss]         +-----|---------------+  |
                                                                   inn o------------------+
-   aaf_core = aaf_ota + aaf_range (switches, keepers, vsw clamp, receiver of fast)
+   aaf_core = aaf_ota + aaf_range (switches, keepers, drivers, receiver of fast)
+              + aaf_rails (vsw, vlo from one divider on vdd)
 ```
 
 ## Ports
@@ -31,7 +32,7 @@ Q is set by a capacitor ratio alone. The pin `fast` selects a corner of 1 MHz (h
 | vss | ground | |
 | in | input | 0.6 to 1.6 V in normal use, 1.1 V centre |
 | out | output | drives 10 kOhm in parallel with 20 pF |
-| ibias | input | 10 uA pushed into the pin from outside; the pin is a diode-connected NMOS |
+| ibias | input | 10 uA pushed into the pin from outside; the pin is a diode-connected NMOS, and the filter may be powered before ibias arrives |
 | fast | input | CMOS level on vdd; high selects 1 MHz, low selects 100 kHz |
 
 ## Blocks
@@ -41,25 +42,28 @@ One block is one SPICE subcircuit in one file under `cells/`, with the reason fo
 | Cell | Contents |
 |---|---|
 | aaf | R1 and R2 (eight 3.51 kOhm rppd segments each), C1 and C2 base capacitors with their trim capacitors, both banks (1 pF cap_cmim units, one instance each), estimated wiring, plate and shield capacitance, one aaf_core |
-| aaf_core | aaf_ota and aaf_range; ports vdd vss ibias inp inn out x c1s c2s fast |
+| aaf_core | aaf_ota, aaf_range and aaf_rails; ports vdd vss ibias inp inn out x c1s c2s fast; drawn |
 | aaf_ota | the amplifier: aaf_input, aaf_output, aaf_comp, aaf_bias |
 | aaf_input | PMOS pair (80 uA tail, wells on the tail) with an NMOS mirror load |
 | aaf_output | push-pull class-AB output stage, about 520 uA at typ, with a floating current source between the output gates |
 | aaf_comp | Miller capacitors to both output gates with rppd nulling resistors, and a capacitor across the floating source |
-| aaf_bias | mirrors from the ibias diode (w 10 um, l 2 um) to the tail and the floating-source branches |
-| aaf_range | range switches, keepers, the clamped rails vsw and vlo, the receiver of `fast` |
+| aaf_bias | mirrors from the ibias diode (w 10 um, l 2 um) to the tail and the floating-source branches, cascoded from a divider of its own |
+| aaf_range | range switches, keepers, their drivers and the receiver of `fast`, all on the rails vsw and vlo |
+| aaf_rails | vsw (26/30 of vdd) and vlo (3/30 of vdd) from one divider of 30 matched 2 kOhm rppd segments, held by MIM capacitors in the inverse ratio |
 
 aaf_core has the port `x` in addition to the ports of the plan, because the C1 keeper sits across its own bank from X to c1s. The inverting input `inn` is tied to `out` in aaf, so the stability bench can break the loop there without touching the core.
 
-The range switches sit on the low-impedance side of each bank. In the slow range a transmission gate ties c1s to out and a stacked NMOS pair ties c2s to vss. In the fast range both switches are open and a keeper shorts each bank across its own plates, so the floating plate follows its top plate and no junction is forward-biased after a change of range. Every gate that the range logic drives swings between the clamped rails vlo and vsw, and `fast` enters through a series NMOS with its gate on vsw. In hand-run decks of the range block at the five corners and the crossings, the C2 keeper was at most 4.74 kOhm and vsw at most 3.197 V.
+The range switches sit on the low-impedance side of each bank. In the slow range a transmission gate ties c1s to out and a stacked NMOS pair ties c2s to vss. In the fast range both switches are open and a keeper shorts each bank across its own plates, so the floating plate follows its top plate and no junction is forward-biased after a change of range. Every gate that the range logic drives swings between the rails vlo and vsw, and `fast` enters through a series NMOS with its gate on vsw. The rails need no bias current, so they exist whenever vdd does, and every stage on them is complementary. The one device that another overdrives is the level restorer of the receiver, and only while `fast` falls.
 
-The bank bottom plates sit over a Metal1 shield tied to out, so their capacitance to substrate lands between the floating plate and out. The top cell carries this and the other estimates as plain capacitors, outside aaf_core, so that LVS of the core will later see only devices. The fractional trim capacitors in C1 base and C2 base compensate the capacitance that hangs on X and Y in the fast range only (see `doc/notes/ratio-trim.md`).
+With ibias absent the NMOS legs of aaf_bias carry no current and the PMOS diodes above them float up to vdd. Each leg therefore has a cascode whose gate sits at 0.9 of vdd, and the sink leg has a PMOS cascode at 0.1 of vdd, so no gate oxide in aaf_core sees more than 3.3 V while ibias is late (`doc/notes/bias-without-ibias.md`).
+
+The bank bottom plates sit over a Metal1 shield tied to out, so their capacitance to substrate lands between the floating plate and out. The top cell carries this and the other estimates of its own nets as plain capacitors, outside aaf_core. The fractional trim capacitors in C1 base and C2 base compensate the capacitance that hangs on X and Y in the fast range only, and are set on the extracted core (see `doc/notes/ratio-trim.md`).
 
 Device sizes come from gm/ID tables that `scripts/gmid.py` extracts from ngspice DC sweeps of sg13_hv nmos and pmos (`make gmid` for typ, committed under `gmid/`, and `make gmid-corners` for the other corners). The lookup is the project's own code (`aafmeas/gmid.py`), not a library. `scripts/size_ota.py` and `scripts/size_range.py` print the sizes that the cells use.
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/` that instantiates the filter as it is used: input through 50 Ohm, `fast` through 1 kOhm with 10 ns edges, 10 kOhm in parallel with 20 pF on out, 10 uA into ibias from a source outside the IP, every supply from `{vdd}`.
+Each bench is a plain ngspice deck in `benches/` that instantiates the filter as it is used: input through 50 Ohm, `fast` through 1 kOhm with 10 ns edges, 10 kOhm in parallel with 20 pF on out, 10 uA into ibias from a source outside the IP with 2 pF on the pin, every supply from `{vdd}`. Every deck includes `benches/models.inc`, the kit's typical model lines, so it also runs alone under ngspice (`make bench-NAME`, in `build/bench-NAME`); signoff replaces those lines with each corner's own.
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -70,60 +74,66 @@ Each bench is a plain ngspice deck in `benches/` that instantiates the filter as
 | supply | idle current from a transient, both ranges | idd_ma |
 | noise | .noise of the fast range, 1 kHz to 1 MHz | fast_uv |
 | offset | output minus input at 1.1 V | out_mv |
+| powerup | vdd ramped from zero with the input present and `fast` high, ibias arriving 10 us after vdd | gate_max_v (every device of aaf_core), plate_min_v, vsw_ratio |
+| op | DC operating point in each range, against the end of a power-up transient of the same range | agree_fast_mv, agree_slow_mv |
 
 The tone amplitudes, THD and the largest gate-oxide voltage are measured by the Python package `aafmeas`, which the function and thd benches call after ngspice. Its pytest tests check each measurement against signals with known answers.
 
-The project rows in `signoff/aaf.toml` hold plate_min_v at or above -0.3 V and, with the input step at the change to fast, at or above -0.1 V, and gate_max_v at or below 3.3 V at every corner and at 3.6 V with slow transistors and high-resistance passives.
+The project rows in `signoff/aaf.toml` hold plate_min_v at or above -0.3 V and, with the input step at the change to fast, at or above -0.1 V, gate_max_v of the function and powerup benches at or below 3.3 V at every corner and at 3.6 V with slow transistors and high-resistance passives, and the operating point within 1 mV of the power-up transient at every corner and at 30 mismatch samples at typ, slow_cold and fast_cold.
+
+`make op-count` runs every bench that starts from a DC operating point at every corner and sample, and counts the runs in which ngspice reached it only through its transient fallback.
+
+## Layout
+
+`make layout` draws aaf_core with `layout/aaf_core.py`, which places the amplifier (`layout/ota.py`) and the range block with the rails (`layout/range.py`), each device a kit PCell made one at a time through KLayout (`layout/kit.py`). `make lvs-schematic` writes the schematic that LVS compares, every subcircuit under aaf_core, from the cell files. `signoff/aaf_core.toml` runs DRC, LVS, extraction and the stability bench on the extracted core, and `signoff/aaf.toml` runs every bench of the filter with aaf_core extracted. The GDS is written under `build/` and never committed.
+
+![aaf_core](doc/aaf_core_layout.png)
+
+The input pair is common-centroid with dummies, the mirror load interleaved, the output stage with its replica fingers and the bias mirrors in matched arrays, and the divider of the rails one array of 30 unit segments with a dummy at each end. Every NMOS and PMOS group sits in its own tap ring on one substrate ground.
 
 ## Results
 
-The figures below come from `signoff run signoff/aaf.toml` on the committed cells, on this machine, on the schematic with estimated wiring, plate and shield capacitance. Nothing is drawn or extracted yet. Mismatch figures are 30 fixed-seed samples at typ. "open" means that the row stands in `signoff/pending`, with its reason.
+The extracted figures come from `signoff run signoff/aaf.toml` on this machine with aaf_core drawn and extracted (C only) and the rest of the filter as schematic with its estimated wiring, plate and shield capacitance. In that run the function bench did not finish within its 10-minute time-out at four corners, so its rows carry the schematic figures of `signoff sim signoff/aaf.toml function thd supply powerup` on the cells before the trim capacitors were set on the extracted core, marked schematic. The function bench's time-out is now 25 minutes. Mismatch figures are 30 fixed-seed samples at typ. "open" means that the row stands in `signoff/pending`, with its reason.
 
-| Row | Limit | typ | Worst of the other corners | Status |
-|---|---|---|---|---|
-| alias rejection, whole filter (function) | at least 35 dB | 48.9 dB | 45.7 dB (fast_hot) | met at every corner |
-| -3 dB corner, fast range | 0.55 to 1.45 MHz | 1.0004 MHz | 816.5 kHz (slow_hot), 1.2005 MHz (fast_hot) | open at slow_cold and fast_cold |
-| -3 dB corner, slow range | 55 to 145 kHz | 99.96 kHz | 81.25 kHz (slow_hot), 124.1 kHz (fast_cold) | open at slow_cold and fast_cold |
-| peaking, fast range | at most 0.5 dB | 0.078 dB | 0.103 dB (fast_hot) | open at slow_cold and fast_cold |
-| peaking, slow range | at most 0.5 dB | 0.0002 dB | 0.0003 dB (fast_hot) | open at slow_cold and fast_cold |
-| peaking under mismatch, fast and slow | at most 0.5 dB | 0.079 dB, 0.0002 dB | | met |
-| attenuation at 30 MHz, fast range | at least 35 dB | 48.98 dB | 45.67 dB (fast_hot) | open at slow_cold and fast_cold |
-| attenuation at 3 MHz, slow range | at least 35 dB | 58.77 dB | 55.47 dB (fast_hot) | open at slow_cold and fast_cold |
-| range ratio | 9.7 to 10.3 | 10.008 | 9.944 (fast_hot), 10.050 (slow_hot) | open at slow_cold and fast_cold |
-| range ratio under mismatch | 9.7 to 10.3 | 10.004 to 10.014 | | met |
-| THD, fast range, 1 Vpp at 100 kHz | at most -60 dBc | | -78.8 dBc (slow_hot), -84.8 dBc (slow_cold) | met |
-| THD, slow range, 1 Vpp at 10 kHz | at most -60 dBc | | -87.6 dBc (slow_hot), -106.0 dBc (slow_cold) | met |
-| phase margin, follower into the load | at least 55 deg | 84.3 deg | 76.9 deg (fast_hot) | open at slow_cold and fast_cold |
-| supply current, load included | at most 1.6 mA | 0.718 mA | | met |
-| output noise, 1 kHz to 1 MHz (stretch) | at most 60 uV | 39.3 uV | 48.3 uV (slow_hot) | not measured at slow_cold and fast_cold |
-| output offset, mean and 3 sigma (stretch) | within 10 mV | -6.0 to +5.6 mV | | met |
-| model corner against transistors | within 5% | | | open, no model yet |
-| plate_min_v (project row) | at least -0.3 V, and -0.1 V with the input step | -0.016 V | -0.021 V (fast_hot) | met at every corner |
-| gate_max_v (project row) | at most 3.3 V | 3.058 V | 3.152 V (fast_cold), 3.225 V (slow_hot at 3.6 V) | met at every corner and at 3.6 V with slow transistors |
+| Row | Limit | typ | Range over the five corners | Netlist | Status |
+|---|---|---|---|---|---|
+| alias rejection, whole filter (function) | at least 35 dB | 49.68 dB | 46.20 (fast_hot) to 52.34 dB | schematic | met |
+| -3 dB corner, fast range | 0.55 to 1.45 MHz | 997.2 kHz | 815.7 kHz (slow_hot) to 1.2282 MHz (fast_cold) | extracted | met |
+| -3 dB corner, slow range | 55 to 145 kHz | 100.11 kHz | 81.31 kHz (slow_hot) to 124.31 kHz (fast_cold) | extracted | met |
+| peaking, fast range | at most 0.5 dB | 0.055 dB | 0.073 dB (fast_hot) | extracted | met |
+| peaking, slow range | at most 0.5 dB | 0.0001 dB | 0.0002 dB (fast_hot) | extracted | met |
+| peaking under mismatch, fast and slow | at most 0.5 dB | 0.057 dB, 0.0002 dB | | extracted | met |
+| attenuation at 30 MHz, fast range | at least 35 dB | 49.18 dB | 45.61 dB (fast_hot) | extracted | met |
+| attenuation at 3 MHz, slow range | at least 35 dB | 58.70 dB | 55.36 dB (fast_hot) | extracted | met |
+| range ratio | 9.7 to 10.3 | 9.961 | 9.878 (fast_hot) to 10.035 (slow_cold) | extracted | met |
+| range ratio under mismatch | 9.7 to 10.3 | 9.956 to 9.967 | | extracted | met |
+| THD, fast range, 1 Vpp at 100 kHz | at most -60 dBc | | -78.3 dBc (slow_hot), -81.2 dBc (slow_cold) | extracted | met |
+| THD, slow range, 1 Vpp at 10 kHz | at most -60 dBc | | -88.0 dBc (slow_hot), -105.3 dBc (slow_cold) | extracted | met |
+| phase margin, follower into the load | at least 55 deg | 82.3 deg | 74.8 deg (fast_hot) | extracted | met |
+| phase margin of aaf_core alone (`signoff/aaf_core.toml`) | at least 55 deg | | 74.8 (fast_hot) to 86.8 deg | extracted | met |
+| supply current, load included | at most 1.6 mA | 0.805 mA | | extracted | met |
+| output noise, 1 kHz to 1 MHz (stretch) | at most 60 uV | 38.6 uV | 47.6 uV (slow_hot) | extracted | met |
+| output offset, mean and 3 sigma (stretch) | within 10 mV | -3.9 to +4.3 mV | | extracted | met |
+| model corner against transistors | within 5% | | | | open, no model yet |
+| plate_min_v (project row) | at least -0.3 V, and -0.1 V with the input step | -0.012 V | -0.017 V (slow_hot) | schematic | met |
+| gate_max_v, function (project row) | at most 3.3 V | 2.972 V | 3.242 V (fast_cold), 3.243 V (slow_cold at 3.6 V) | schematic | met |
+| gate_max_v, ibias 10 us late (project row) | at most 3.3 V | 2.971 V | 3.241 V (fast_cold), 3.242 V (slow_cold at 3.6 V) | extracted | met |
+| operating point against power-up (project row) | within 1 mV | 0.3 uV | 0.5 uV | extracted | met at every corner; 7 of 90 samples at the cold corners fall back, open |
 
-At typ the function bench also gives a passband gain of +0.011 dB at fc/10 and a longest settling of 11.2 us (to 5 mV, after the change from fast to slow, whose bank kick pulls Y down by about 1 V). The stability bench gives 76.3 dB of loop gain, a unity-gain frequency of 22.2 MHz and 104 Ohm of closed-loop output impedance at 30 MHz (142 Ohm at fast_hot).
+The DC operating point of the whole filter converges without ngspice's transient fallback at the five corners and at every sample at typ. At slow_cold and fast_cold under mismatch it still falls back in some samples (`doc/notes/rails-operating-point.md`), so the mismatch rows of the op bench hold typ only and the count stands open in `signoff/pending`. Every sample agrees with its power-up transient within 1 uV.
 
-The DC operating point of the whole filter does not converge at slow_cold and fast_cold, so the ac, stability and noise benches give no valid figure there. Every transient bench works at all five corners. The cause lies in the current-comparator knees of the vsw clamp in aaf_range (`doc/notes/operating-point-convergence.md`). A related weakness is that vsw settles at a level that depends on whether ibias arrives before vdd (`doc/notes/vsw-power-up-state.md`). signoff also notes that some ac and offset runs reached their operating point only through ngspice's transient fallback.
+aaf_core measures 86,938 um2 (signoff's figure, `signoff run signoff/aaf_core.toml`), which passes DRC with zero errors and matches LVS.
 
 ### CPU time
 
-User CPU seconds of one ngspice run on one thread, measured with `/usr/bin/time` on the decks that the same `signoff run` wrote (offset on its first mismatch sample). The budget per corner is 120 s for function, 60 s for thd and 10 s for the others.
-
-| Bench | typ | slow_cold | slow_hot | fast_cold | fast_hot |
-|---|---|---|---|---|---|
-| function | 75.4 | 74.7 | 68.0 | 87.5 | 81.5 |
-| thd | | 14.9 | 12.9 | | |
-| supply | 5.0 | | | | |
-| stability | 1.5 | 15.3 | 0.9 | 4.9 | 2.7 |
-| noise | 2.0 | 15.7 | 1.8 | 18.1 | 1.9 |
-| ac | 2.5 | 15.4 | 2.2 | 17.3 | 1.8 |
-| offset | 1.7 | | | | |
-
-The runs over 10 s at slow_cold and fast_cold are those in which the operating point fails, and ngspice spends the time in gmin stepping, source stepping and its transient fallback.
+The last `signoff run signoff/aaf.toml` above took 17 minutes of wall time and 132 minutes of CPU on 8 cores, with 90 mismatch samples of the op bench that CI no longer runs and four function runs stopped at their time-out. On the extracted core one run of the function bench takes more than 10 minutes of CPU, against 75 s on the schematic and a budget of 120 s, because Magic extracts each finger and dummy of the drawn core as a device of its own (445 devices). One op run takes about 30 s. The budget is listed as open.
 
 ## Use
 
-    make          # every bench at the typical corner, printing its figures
-    make test     # the CI check: pytest, then signoff run signoff/aaf.toml
+    make             # every bench at the typical corner, printing its figures
+    make test        # the CI check: pytest, then signoff run on signoff/aaf.toml and signoff/aaf_core.toml
+    make layout      # build/layout/aaf_core.gds
+    make bench-NAME  # one bench alone under plain ngspice at typ
+    make op-count    # operating points reached only through the transient fallback
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` runs every bench at the five corners and the mismatch samples, and holds each figure to the limits. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. `.ci/run` installs what the checks need, runs `make test` and prints the pending list.
