@@ -93,11 +93,11 @@ The input pair is common-centroid with dummies, the mirror load interleaved, the
 
 ## Results
 
-The extracted figures come from `signoff run signoff/aaf.toml` on this machine with aaf_core drawn and extracted (C only) and the rest of the filter as schematic with its estimated wiring, plate and shield capacitance. In that run the function bench did not finish within its 10-minute time-out at four corners, so its rows carry the schematic figures of `signoff sim signoff/aaf.toml function thd supply powerup` on the cells before the trim capacitors were set on the extracted core, marked schematic. The function bench's time-out is now 25 minutes. Mismatch figures are 30 fixed-seed samples at typ. "open" means that the row stands in `signoff/pending`, with its reason.
+The figures come from `.ci/run` on a clean clone of this commit's cells on this machine (`signoff run signoff/aaf.toml` and `signoff run signoff/aaf_core.toml`), with aaf_core drawn and extracted (C only) and the rest of the filter as schematic with its estimated wiring, plate and shield capacitance. The crossings are in `doc/notes/crossings.md`. Mismatch figures are 30 fixed-seed samples at typ. "open" means that the row stands in `signoff/pending`, with its reason.
 
 | Row | Limit | typ | Range over the five corners | Netlist | Status |
 |---|---|---|---|---|---|
-| alias rejection, whole filter (function) | at least 35 dB | 49.68 dB | 46.20 (fast_hot) to 52.34 dB | schematic | met |
+| alias rejection, whole filter (function) | at least 35 dB | 49.18 dB | 45.61 (fast_hot) to 51.89 dB | extracted | met |
 | -3 dB corner, fast range | 0.55 to 1.45 MHz | 997.2 kHz | 815.7 kHz (slow_hot) to 1.2282 MHz (fast_cold) | extracted | met |
 | -3 dB corner, slow range | 55 to 145 kHz | 100.11 kHz | 81.31 kHz (slow_hot) to 124.31 kHz (fast_cold) | extracted | met |
 | peaking, fast range | at most 0.5 dB | 0.055 dB | 0.073 dB (fast_hot) | extracted | met |
@@ -115,10 +115,10 @@ The extracted figures come from `signoff run signoff/aaf.toml` on this machine w
 | output noise, 1 kHz to 1 MHz (stretch) | at most 60 uV | 38.6 uV | 47.6 uV (slow_hot) | extracted | met |
 | output offset, mean and 3 sigma (stretch) | within 10 mV | -3.9 to +4.3 mV | | extracted | met |
 | model corner against transistors | within 5% | | | | open, no model yet |
-| plate_min_v (project row) | at least -0.3 V, and -0.1 V with the input step | -0.012 V | -0.017 V (slow_hot) | schematic | met |
-| gate_max_v, function (project row) | at most 3.3 V | 2.972 V | 3.242 V (fast_cold), 3.243 V (slow_cold at 3.6 V) | schematic | met |
+| plate_min_v (project row) | at least -0.3 V, and -0.1 V with the input step | -0.025 V | -0.038 V (slow_hot) | extracted | met |
+| gate_max_v, function (project row) | at most 3.3 V | 2.973 V | 3.243 V (fast_cold), 3.243 V (slow_cold at 3.6 V) | extracted | met |
 | gate_max_v, ibias 10 us late (project row) | at most 3.3 V | 2.971 V | 3.241 V (fast_cold), 3.242 V (slow_cold at 3.6 V) | extracted | met |
-| operating point against power-up (project row) | within 1 mV | 0.3 uV | 0.5 uV | extracted | met at every corner; 7 of 90 samples at the cold corners fall back, open |
+| operating point against power-up (project row) | within 1 mV | 0.3 uV | 0.5 uV | extracted | met at every corner and sample at typ; 7 of 90 samples at the cold corners fall back, open |
 
 The DC operating point of the whole filter converges without ngspice's transient fallback at the five corners and at every sample at typ. At slow_cold and fast_cold under mismatch it still falls back in some samples (`doc/notes/rails-operating-point.md`), so the mismatch rows of the op bench hold typ only and the count stands open in `signoff/pending`. Every sample agrees with its power-up transient within 1 uV.
 
@@ -126,7 +126,7 @@ aaf_core measures 86,938 um2 (signoff's figure, `signoff run signoff/aaf_core.to
 
 ### CPU time
 
-The last `signoff run signoff/aaf.toml` above took 17 minutes of wall time and 132 minutes of CPU on 8 cores, with 90 mismatch samples of the op bench that CI no longer runs and four function runs stopped at their time-out. On the extracted core one run of the function bench takes more than 10 minutes of CPU, against 75 s on the schematic and a budget of 120 s, because Magic extracts each finger and dummy of the drawn core as a device of its own (445 devices). One op run takes about 30 s. The budget is listed as open.
+`.ci/run` on a clean clone took 15 minutes of wall time and 102 minutes of CPU on 8 cores, most of it in the seven function runs. On the extracted core one run of the function bench takes about 10 minutes of CPU, against 75 s on the schematic and a budget of 120 s, because Magic extracts each finger and dummy of the drawn core as a device of its own (445 devices). One op run takes about 30 s and one ac run about 10 s. The function bench's time-out is 25 minutes, and its budget stands open in `signoff/pending`.
 
 ## Use
 
