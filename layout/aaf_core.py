@@ -13,10 +13,8 @@ SPACE = 10.0
 
 
 def range_layout():
-    """layout/range.py, once it exists."""
+    """layout/range.py, loaded by path because its module name would shadow the builtin range."""
     path = os.path.join(HERE, "range.py")
-    if not os.path.exists(path):
-        return None
     spec = importlib.util.spec_from_file_location("aaf_range_layout", path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
@@ -44,10 +42,6 @@ def core():
     amplifier, ports = ota.amplifier()
     top.add(gdstk.Reference(amplifier))
     module = range_layout()
-    if module is None:
-        for name, box in ports.items():
-            kit.label(top, name, *box)
-        return top
     (_, _), (right, height) = amplifier.bounding_box()
 
     # range block right of the amplifier, bottoms aligned, its delay resistor in the strip above both
