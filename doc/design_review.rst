@@ -41,9 +41,9 @@ Severity is *serious* where a binding row of the specification would fail, and
        only in the fast range, so the bank and keeper are a dead end that
        carries no signal current. aaf_core takes X as a port for this reason.
      - ``ratio`` rows, and the one-off ac run with the keepers held open in
-       ``doc/notes/keepers-held-open.md``. That run moves fc_fast by +0.20%,
-       through the channel capacitance of the closed keepers rather than
-       their resistance, and stays open in ``signoff/pending``.
+       ``doc/notes/keepers-held-open.md``. With the closed keepers' channel
+       capacitance added as plain capacitors, the open keepers move fc_fast
+       by +0.05%, so their resistance stays under 0.1%.
    * - DR-3
      - Change from slow to fast, or power-up, with the input present. The C2
        bank still holds the input level, so c2s swings below vss and the

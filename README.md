@@ -76,6 +76,7 @@ Each bench is a plain ngspice deck in `benches/` that instantiates the filter as
 | offset | output minus input at 1.1 V | out_mv |
 | powerup | vdd ramped from zero with the input present and `fast` high, ibias arriving 10 us after vdd | gate_max_v (every device of aaf_core), plate_min_v, vsw_ratio |
 | op | DC operating point in each range, against the end of a power-up transient of the same range | agree_fast_mv, agree_slow_mv |
+| range | aaf_range on aaf_rails alone, 1 uA into each floating plate while the signal sweeps 0.5 to 1.7 V, in each range | tg_max_ohm, c2_switch_max_ohm, c1_keeper_max_ohm, c2_keeper_max_ohm |
 
 The tone amplitudes, THD and the largest gate-oxide voltage are measured by the Python package `aafmeas`, which the function and thd benches call after ngspice. Its pytest tests check each measurement against signals with known answers.
 

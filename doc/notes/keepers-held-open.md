@@ -12,3 +12,15 @@ The keepers across the banks are meant to be a dead end in the fast range, so th
 With no DC path, the floating plates settle wherever leakage puts them, and c1s sat high enough to forward-bias the drain junction of the C1 transmission gate. The junction then acts as a conductance from c1s to out, which is the damping path the keepers avoid. This run shows that the keepers are needed to define the plates, not how much they load the filter.
 
 With the plates defined through 1 GOhm, the fast corner moves by 0.20%, which is more than the 0.1% that the plan allows the keepers. The move is upwards, so it is not resistive damping, and adding about 5 fF at X and 12 fF at Y brings the corner back. The keepers therefore act through the gate-to-channel capacitance of their closed devices (xmk1 at X, xmka, xmkb and xmkp at Y), a few femtofarads on each node. The trim capacitors were set with the keepers in place, so this share is already compensated at typ. It still spreads a little over the corners. The item stays open in `signoff/pending` until the keeper devices are made smaller or the share is shown to fit the ratio budget at every corner.
+
+## Resistive and capacitive share
+
+The run was repeated on the current cells, with the keepers held open (gates of xmk1 and xmkb on vss, gate of xmkp on vsw) and each floating plate tied to its top plate through 1 GOhm, once without and once with the closed keepers' channel capacitance added as plain capacitors to vss: 5.44 fF at X and 4.8 fF at Y. These values come from an AC deck of each keeper device at typ with its source and drain at 1.1 V, closed against open (xmk1 8.00 against 2.56 fF, xmkp 6.40 against 7.03 fF with its well on the signal). Each run is `signoff sim signoff/aaf.toml ac --corner typ --samples 0 --schematic` on a scratch copy of the project whose aaf_range was changed as described.
+
+| Run | fc_fast |
+|---|---|
+| keepers as designed | 1.0168 MHz |
+| keepers open, plates tied through 1 GOhm | 1.0191 MHz (+0.23%) |
+| the same with the channel capacitance added | 1.0173 MHz (+0.05%) |
+
+The keepers' resistance moves the fast corner by about +0.05%, inside the 0.1% that the plan allows it. The rest of the move, about 0.18%, is the capacitance of the closed channels, which the trim capacitors compensate.
