@@ -1,5 +1,5 @@
 CONFIG := signoff/aaf.toml
-BENCHES := function ac thd stability supply noise offset powerup op range
+BENCHES := function ac thd stability supply noise offset powerup op range rails ota
 CORNERS := typ slow_cold slow_hot fast_cold fast_hot
 PYTHON ?= python3
 
