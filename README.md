@@ -77,6 +77,10 @@ Each bench is a plain ngspice deck in `benches/` that instantiates the filter as
 | powerup | vdd ramped from zero with the input present and `fast` high, ibias arriving 10 us after vdd | gate_max_v (every device of aaf_core), plate_min_v, vsw_ratio |
 | op | DC operating point in each range, against the end of a power-up transient of the same range | agree_fast_mv, agree_slow_mv |
 | range | aaf_range on aaf_rails alone, 1 uA into each floating plate while the signal sweeps 0.5 to 1.7 V, in each range | tg_max_ohm, c2_switch_max_ohm, c1_keeper_max_ohm, c2_keeper_max_ohm |
+| rails | aaf_rails alone: operating point at the corner supply, vdd swept from 0 to 3.6 V, temperature swept from -40 to 125 C | vsw_v, vlo_v, vsw_ratio, vlo_ratio, vsw_deviation_ppm, vlo_deviation_ppm, idd_ua, vsw_vdd_spread_ppm, vlo_vdd_spread_ppm, vsw_temp_spread_ppm, vlo_temp_spread_ppm, vsw_3v6_v, idd_3v6_ua, idd_cold_ua, idd_hot_ua |
+| ota | aaf_ota alone into the load and the shield: follower at DC, open loop through a DC servo, follower with a test current into out | offset_mv, idd_ua, dc_gain_db, pole_hz, unity_hz, unity_deg, phase_margin_deg, zout_100k_ohm, zout_1m_ohm, zout_10m_ohm, zout_30m_ohm |
+
+The block benches range, rails and ota drive one block alone, and since signoff/aaf.toml lists only aaf_core as a cell, they run on the schematics of those blocks. Their figures have no rows and are recorded for the model in `doc/notes/block-figures.md`. Each takes under 0.5 s of CPU per corner (rails 0.16 to 0.17 s, ota 0.31 to 0.45 s, range 0.23 to 0.41 s, at the five corners and both crossings).
 
 The tone amplitudes, THD and the largest gate-oxide voltage are measured by the Python package `aafmeas`, which the function and thd benches call after ngspice. Its pytest tests check each measurement against signals with known answers.
 
