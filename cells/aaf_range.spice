@@ -40,7 +40,10 @@ xmp9 keep2_pgate keep2_gate vsw vsw sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.
 * c1 switch and keeper
 xmtn c1s tg_ngate out vss sg13_hv_nmos w=78u l=0.6u ng=6 ad=14.82p as=18.72p pd=80.28u ps=106.9u ; at most 100 ohm with xmtp at slow_hot, 0.5 to 1.7 V
 xmtp c1s tg_pgate out out sg13_hv_pmos w=204u l=0.5u ng=12 ad=38.76p as=43.86p pd=208.6u ps=243.2u ; well on out, no body effect, c1s junction to out
-xmk1 c1s tg_pgate x vss sg13_hv_nmos w=2u l=0.6u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; tens of kohm, a few us with 72 pF
+* At 3.0 V the NMOS keeper has too little gate drive near the top of the signal range, so a PMOS
+* with its well on x carries that end. Both are minimum size because they load X in the fast range.
+xmk1 c1s tg_pgate x vss sg13_hv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; low end of the keeper, at most 33 kohm with xmk1p at slow_hot
+xmk1p c1s tg_ngate x x sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; high end of the keeper, well on x, c1s junction to x
 
 * c2 switch and keeper
 xmc2a c2s c2a_gate c2_mid vss sg13_hv_nmos w=80u l=0.6u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.6u ; gate at vlo when open, c2s may reach vdd

@@ -32,7 +32,7 @@ NMOS = [
     ("xmn4", 2, 0.6),
     ("xmn9", 1, 0.6),
     ("xmc2h", 0.5, 2),
-    ("xmk1", 2, 0.6),
+    ("xmk1", 0.5, 0.6),
     ("xmka", 2, 0.6),
     ("xmkb", 2, 0.6),
 ]
@@ -49,6 +49,7 @@ PMOS = [
     ("xmp9", 2, 0.5),
 ]
 KEEPER = [("xmkp", 3, 0.5)]
+C1_KEEPER = [("xmk1p", 0.5, 0.5)]
 
 # delay of the c2 keeper: resistor width, length and capacitor side
 DELAY_RESISTOR = ("xrdl", 0.5, 195)
@@ -88,7 +89,7 @@ def check_sizes(devices):
     """Stop when a drawn size differs from the circuit in cells/."""
     wrong = []
     mos = {name: (w, l, ng) for name, (w, l, ng) in SWITCHES.items()}
-    mos.update({name: (w, l, 1) for name, w, l in NMOS + PMOS + KEEPER})
+    mos.update({name: (w, l, 1) for name, w, l in NMOS + PMOS + KEEPER + C1_KEEPER})
     for name, (w, l, ng) in mos.items():
         p = devices[name][1]
         if abs(p["w"] - w) > 1e-6 or abs(p["l"] - l) > 1e-6 or int(p.get("ng", 1)) != ng:
@@ -417,7 +418,7 @@ def aaf_range(strip=None):
 
     # logic and keepers, their rings level with the top of the switches
     x = max(big.box[2], p.box[2]) + 3.0
-    height = 0.8 + 1.6 + max(w for _, w, _ in NMOS + PMOS + KEEPER) + 0.5 + 1.2 + 0.8
+    height = 0.8 + 1.6 + max(w for _, w, _ in NMOS + PMOS + KEEPER + C1_KEEPER) + 0.5 + 1.2 + 0.8
     y = switch_top - height
     n_box, _ = logic(cell, x, y, "n", "vss", NMOS, nets, channel)
     rect(cell, METAL2, n_box[0] + 0.5, -3.0, n_box[0] + 3.0, n_box[1] + 0.8)
@@ -426,6 +427,11 @@ def aaf_range(strip=None):
     ring_pin(cell, channel, "vsw", p_box)
     k_box, _ = logic(cell, p_box[2] + 4.5, y, "p", "inp", KEEPER, nets, channel)
     ring_pin(cell, channel, "inp", k_box)
+
+    # c1 keeper right of the inp column, under the delay capacitor, so the block keeps its width
+    k1_box, _ = logic(cell, k_box[2] + 4.5, y, "p", "x", C1_KEEPER, nets, channel)
+    ring_pin(cell, channel, "x", k1_box)
+
     ports["vss"] = (big.box[0] + 3.0, -3.0, big.box[0] + 6.0, -1.4)
     rect(cell, METAL2, big.box[0] + 3.0, -3.0, big.box[0] + 6.0, big.box[1] + 0.8)
 

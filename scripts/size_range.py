@@ -30,12 +30,13 @@ SWITCH_OHM = 100.0
 SWITCH_MARGIN = 0.9
 C2_KEEPER_OHM = 5e3
 KEEPER_MARGIN = 0.8
-C1_KEEPER_OHM = 20e3
+C1_KEEPER_OHM = 70e3
+MIN_WIDTH = 0.5
 SIGNAL = [round(0.5 + 0.1 * step, 2) for step in range(13)]
 WIDTH_UM = 10.0
 
 # sizes in cells/aaf_range.spice
-CELL = {"xmtn w": 78, "xmtp w": 204, "xmc2a/xmc2b w": 80, "xmka/xmkb w": 2, "xmkp w": 3, "xmk1 w": 2}
+CELL = {"xmtn w": 78, "xmtp w": 204, "xmc2a/xmc2b w": 80, "xmka/xmkb w": 2, "xmkp w": 3, "xmk1 w": 0.5, "xmk1p w": 0.5}
 
 
 def device(name, kind, drain, gate, source, bulk, width, length):
@@ -121,8 +122,13 @@ def main():
         sizes["xmka/xmkb w"] = keeper_nmos
         sizes["xmkp w"] = keeper_pmos
 
-        # c1 keeper: one nmos, worst at the top of the signal range
-        sizes["xmk1 w"] = nmos[1.7] / C1_KEEPER_OHM
+        # c1 keeper: nmos for the low end, pmos with its well on x for the top, neither below the
+        # smallest width in the cells because both load X in the fast range
+        target = C1_KEEPER_OHM * KEEPER_MARGIN
+        keeper_nmos = max(MIN_WIDTH, nmos[0.5] / target)
+        keeper_pmos = max(pmos[v] * max(0.0, 1 / target - keeper_nmos / nmos[v]) for v in SIGNAL)
+        sizes["xmk1 w"] = keeper_nmos
+        sizes["xmk1p w"] = max(MIN_WIDTH, keeper_pmos)
 
     print(f"{'size':28s} {'computed':>10s} {'cell':>10s}")
     for name, value in sizes.items():
