@@ -43,7 +43,7 @@ Severity is *serious* where a binding row of the specification would fail, and
      - ``ratio`` rows, and the one-off ac run with the keepers held open in
        ``doc/notes/keepers-held-open.md``. With the closed keepers' channel
        capacitance added as plain capacitors, the open keepers move fc_fast
-       by +0.05%, so their resistance stays under 0.1%.
+       by +0.03%, so their resistance stays under 0.1%.
    * - DR-3
      - Change from slow to fast, or power-up, with the input present. The C2
        bank still holds the input level, so c2s swings below vss and the

@@ -15,12 +15,21 @@ With the plates defined through 1 GOhm, the fast corner moves by 0.20%, which is
 
 ## Resistive and capacitive share
 
-The run was repeated on the current cells, with the keepers held open (gates of xmk1 and xmkb on vss, gate of xmkp on vsw) and each floating plate tied to its top plate through 1 GOhm, once without and once with the closed keepers' channel capacitance added as plain capacitors to vss: 5.44 fF at X and 4.8 fF at Y. These values come from an AC deck of each keeper device at typ with its source and drain at 1.1 V, closed against open (xmk1 8.00 against 2.56 fF, xmkp 6.40 against 7.03 fF with its well on the signal). Each run is `signoff sim signoff/aaf.toml ac --corner typ --samples 0 --schematic` on a scratch copy of the project whose aaf_range was changed as described.
+The run was repeated on the cells with the PMOS xmk1p beside the C1 keeper xmk1, both 0.5 um wide. The keepers were held open (gates of xmk1 and xmkb on vss, gates of xmk1p and xmkp on vsw) and each floating plate was tied to its top plate through 1 GOhm, once without and once with the closed keepers' channel capacitance added as plain capacitors to vss: 1.19 fF at X and 4.8 fF at Y. These values come from an AC deck of each keeper device at typ with its source and drain at 1.1 V, closed against open.
+
+| Device | Closed | Open |
+|---|---|---|
+| xmk1, NMOS 0.5/0.6 um | 1.95 fF | 0.66 fF |
+| xmk1p, PMOS 0.5/0.5 um, well on the signal | 1.13 fF | 1.23 fF |
+| xmkb, NMOS 2/0.6 um | 8.00 fF | 2.56 fF |
+| xmkp, PMOS 3/0.5 um, well on the signal | 6.40 fF | 7.03 fF |
+
+Each run is `signoff sim signoff/aaf.toml ac --corner typ --samples 0 --schematic` on a scratch copy of the project whose aaf_range was changed as described.
 
 | Run | fc_fast |
 |---|---|
-| keepers as designed | 1.0168 MHz |
-| keepers open, plates tied through 1 GOhm | 1.0191 MHz (+0.23%) |
-| the same with the channel capacitance added | 1.0173 MHz (+0.05%) |
+| keepers as designed | 1.01758 MHz |
+| keepers open, plates tied through 1 GOhm | 1.01917 MHz (+0.16%) |
+| the same with the channel capacitance added | 1.01786 MHz (+0.03%) |
 
-The keepers' resistance moves the fast corner by about +0.05%, inside the 0.1% that the plan allows it. The rest of the move, about 0.18%, is the capacitance of the closed channels, which the trim capacitors compensate.
+The keepers' resistance moves the fast corner by about +0.03%, inside the 0.1% that the plan allows it. The rest of the move, about 0.13%, is the capacitance of the closed channels, which the trim capacitors compensate. The narrower C1 keeper took about 4 fF of channel capacitance off X, which is why this share is smaller than the 0.18% of the NMOS keeper of 2 um.
