@@ -8,7 +8,7 @@ PYTHON ?= python3
 all: typ
 
 # every bench at the typical corner, then the table of its rows
-typ: layout lvs-schematic
+typ: pex
 	@for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner typ > /dev/null || exit 1; \
 	done
@@ -26,7 +26,7 @@ test: pytest signoff signoff-core
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: layout lvs-schematic
+signoff: pex
 	signoff run $(CONFIG)
 
 signoff-core: layout lvs-schematic
@@ -45,7 +45,7 @@ clean:
 LAYOUT_PYTHON ?= build/venv/bin/python
 DRC_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 
-.PHONY: layout lvs-schematic drc
+.PHONY: layout lvs-schematic drc pex
 
 # the kit's PCells need KLayout's python, gdstk comes from PyPI
 layout:
@@ -58,13 +58,19 @@ lvs-schematic:
 	$(PYTHON) layout/netlist.py aaf_core build/lvs/aaf_core.spice
 	$(PYTHON) layout/netlist.py aaf_ota build/lvs/aaf_ota.spice
 
+# Magic's extraction with the parallel fingers of each device merged, which the filter's benches simulate
+pex: layout lvs-schematic
+	signoff extract signoff/aaf_core.toml aaf_core
+	@mkdir -p build/pex
+	$(PYTHON) layout/merge_fingers.py build/extracted/aaf_core.spice build/pex/aaf_core.spice
+
 drc: layout
 	$(PYTHON_EXE) $(DRC_DECK) --path=build/layout/aaf_core.gds --topcell=aaf_core --mp=1 --density_thr=1 --no_density --run_dir=build/drc
 
 # operating-point count: every bench that starts from a DC operating point, at every corner, with the
 # mismatch samples of the op bench at typ, slow_cold and fast_cold
 .PHONY: op-count
-op-count: layout lvs-schematic
+op-count: pex
 	@mkdir -p build
 	signoff sim $(CONFIG) ac stability noise offset -j 6 --out build/signoff/op_count > build/op_count.txt 2>&1 || true
 	signoff sim $(CONFIG) op --corner typ,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 -j 6 --out build/signoff/op_count_corners >> build/op_count.txt 2>&1 || true

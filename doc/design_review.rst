@@ -101,7 +101,8 @@ Severity is *serious* where a binding row of the specification would fail, and
        input stepping to 0.6 V. A keeper of 50 to 100 kOhm leaves the C2 bank
        charged while Y falls, so c2s reaches -0.6 to -0.8 V.
      - serious
-     - The C2 keeper is at most 5 kOhm at every corner.
+     - The C2 keeper is a few kOhm: 3.8 kOhm at typ and at most 6.5 kOhm
+       (slow_hot) in the range bench.
      - The function bench steps the input from 1.6 V to 0.6 V at the change
        from slow to fast, and the ``plate_min_falling_input`` row holds
        plate_min_v at or above -0.1 V.

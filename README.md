@@ -123,9 +123,9 @@ The figures come from `.ci/run` on a clean clone of this commit's cells on this 
 | plate_min_v (project row) | at least -0.3 V, and -0.1 V with the input step | -0.025 V | -0.038 V (slow_hot) | extracted | met |
 | gate_max_v, function (project row) | at most 3.3 V | 2.973 V | 3.243 V (fast_cold), 3.243 V (slow_cold at 3.6 V) | extracted | met |
 | gate_max_v, ibias 10 us late (project row) | at most 3.3 V | 2.971 V | 3.241 V (fast_cold), 3.242 V (slow_cold at 3.6 V) | extracted | met |
-| operating point against power-up (project row) | within 1 mV | 0.3 uV | 0.5 uV | extracted | met at every corner and sample at typ; 7 of 90 samples at the cold corners fall back, open |
+| operating point against power-up (project row) | within 1 mV | 0.3 uV | 0.5 uV | extracted | met at every corner and sample at typ; 6 of 190 op runs at the cold corners under mismatch fall back, open |
 
-The DC operating point of the whole filter converges without ngspice's transient fallback at the five corners and at every sample at typ. At slow_cold and fast_cold under mismatch it still falls back in some samples (`doc/notes/rails-operating-point.md`), so the mismatch rows of the op bench hold typ only and the count stands open in `signoff/pending`. Every sample agrees with its power-up transient within 1 uV.
+The DC operating point of the whole filter converges without ngspice's transient fallback at the five corners and at every sample at typ. At slow_cold and fast_cold under mismatch it still falls back in some samples (`doc/notes/rails-operating-point.md`), so the mismatch rows of the op bench hold typ only and the count stands open in `signoff/pending`. A fallback in the fast range agrees with its power-up transient within 1 uV, while one in the slow range lands 32 to 36 mV off, because the transient op stops before the C2 bank has settled.
 
 aaf_core measures 86,938 um2 (signoff's figure, `signoff run signoff/aaf_core.toml`), which passes DRC with zero errors and matches LVS.
 
