@@ -92,6 +92,8 @@ The project rows in `signoff/aaf.toml` hold plate_min_v at or above -0.3 V and, 
 
 `make layout` draws aaf_core with `layout/aaf_core.py`, which places the amplifier (`layout/ota.py`) and the range block with the rails (`layout/range.py`), each device a kit PCell made one at a time through KLayout (`layout/kit.py`). `make lvs-schematic` writes the schematic that LVS compares, every subcircuit under aaf_core, from the cell files. `signoff/aaf_core.toml` runs DRC, LVS, extraction and the stability bench on the extracted core, and `signoff/aaf.toml` runs every bench of the filter with aaf_core extracted. The GDS is written under `build/` and never committed.
 
+The planted layout fault of `signoff/aaf_core.toml` (`tests/faults/nulling_resistor_width.patch`) draws both nulling resistors of aaf_comp 0.5 um wide instead of 1 um. On the extracted core the phase margin then falls to 47.2 deg at slow_cold and 51.4 deg at fast_cold, against at least 55 deg, so core_phase_margin fails. LVS reports the two widths as well, but the fault run judges only the stability row.
+
 ![aaf_core](doc/aaf_core_layout.png)
 
 The input pair is common-centroid with dummies, the mirror load interleaved, the output stage with its replica fingers and the bias mirrors in matched arrays, and the divider of the rails one array of 30 unit segments with a dummy at each end. Every NMOS and PMOS group sits in its own tap ring on one substrate ground.
