@@ -45,10 +45,10 @@ The stability bench runs the same load on the extracted core with the range bloc
 |---|---|---|---|---|---|
 | transmission gate (Ohm) | 60.4 | 92.2 | 98.9 | 34.3 | 48.2 |
 | C2 switch (Ohm) | 50.6 | 43.8 | 83.2 | 34.0 | 62.4 |
-| C1 keeper (kOhm) | 9.49 | 792 | 499 | 2.20 | 4.80 |
+| C1 keeper (kOhm) | 15.7 | 27.6 | 33.4 | 6.59 | 11.7 |
 | C2 keeper (kOhm) | 3.76 | 5.53 | 6.47 | 2.04 | 3.59 |
 
-Each figure is the largest over the signal range of 0.5 to 1.7 V. The C1 keeper at the slow corners is the open item of `doc/notes/range-keepers-on-divider-rails.md`.
+Each figure is the largest over the signal range of 0.5 to 1.7 V (`signoff sim signoff/aaf.toml range --corner X --samples 0`, with the PMOS xmk1p beside the C1 keeper, `doc/notes/range-keepers-on-divider-rails.md`).
 
 ## CPU time
 
