@@ -90,9 +90,9 @@ The project rows in `signoff/aaf.toml` hold plate_min_v at or above -0.3 V and, 
 
 ## Layout
 
-`make layout` draws aaf_core with `layout/aaf_core.py`, which places the amplifier (`layout/ota.py`) and the range block with the rails (`layout/range.py`), each device a kit PCell made one at a time through KLayout (`layout/kit.py`). `make lvs-schematic` writes the schematic that LVS compares, every subcircuit under aaf_core, from the cell files. `signoff/aaf_core.toml` runs DRC, LVS, extraction and the stability bench on the extracted core, and `signoff/aaf.toml` runs every bench of the filter with aaf_core extracted. The GDS is written under `build/` and never committed.
+`make layout` draws aaf_core with `layout/aaf_core.py`, which places the amplifier (`layout/ota.py`) and the range block with the rails (`layout/range.py`), each device a kit PCell made one at a time through KLayout (`layout/kit.py`). `make lvs-schematic` writes the schematic that LVS compares, every subcircuit under aaf_core, from the cell files. `signoff/aaf_core.toml` runs DRC, LVS, extraction and the stability bench on the extracted core, and `signoff/aaf.toml` runs every bench of the filter with aaf_core extracted. For the filter, `make pex` takes Magic's netlist from `signoff extract` and merges the parallel fingers of each device (`layout/merge_fingers.py`, 445 devices to 78 transistors with every wiring capacitor kept), which signoff matches against the schematic before it simulates. The GDS is written under `build/` and never committed.
 
-The planted layout fault of `signoff/aaf_core.toml` (`tests/faults/nulling_resistor_width.patch`) draws both nulling resistors of aaf_comp 0.5 um wide instead of 1 um. On the extracted core the phase margin then falls to 47.2 deg at slow_cold and 51.4 deg at fast_cold, against at least 55 deg, so core_phase_margin fails. LVS reports the two widths as well, but the fault run judges only the stability row.
+The planted layout fault of `signoff/aaf_core.toml` (`tests/faults/nulling_resistor_width.patch`) draws both nulling resistors of aaf_comp 0.5 um wide instead of 1 um. On the extracted core the phase margin then falls to 47.2 deg at slow_cold and 51.4 deg at fast_cold, against at least 55 deg, so core_phase_margin fails. LVS reports the two widths as well, but the fault run judges only the stability row. No slip of realistic size was found that LVS lets through and a short bench catches (`doc/notes/layout-fault.md`), and that item stays open.
 
 ![aaf_core](doc/aaf_core_layout.png)
 

@@ -3,3 +3,7 @@
 The first function bench limited the transient step to 2 ns over the whole run, so that every 30 MHz period held enough points for the tone measurement. At typ it took 185 s on one thread, against a budget of 120 s, and most of the points fell in the slow range and the quiet stretches where no 30 MHz tone is present.
 
 Looser step limits alone (5 ns and 10 ns) left gaps of 4 to 7 ns in the 30 MHz windows, which the tone measurement rejects. The bench now sets `trtol=0.1` with a 20 ns step limit. The truncation-error control then puts more than ten points in each 30 MHz period where that tone is present and takes long steps elsewhere. At typ the run takes 76 s, and the window gains agree with the 2 ns run within 0.01 dB in the fast range and 0.2 dB in the slow range.
+
+## On the extracted core
+
+Magic extracts every finger and every dummy of the drawn core as a device of its own, 391 transistors and 54 other devices, and one function run on that netlist took over 10 minutes of CPU. `make pex` now merges the fingers that share all four terminals and their length into one device with the summed width, finger count and junction areas (`layout/merge_fingers.py`, 78 transistors), and `signoff/aaf.toml` simulates that netlist through its `extracted` key. signoff checks it against the schematic before each run. At typ the ac bench gives fc_fast 996.02 kHz on both netlists, and one function run now takes about 3.5 minutes of CPU (`signoff sim signoff/aaf.toml function --corner typ --samples 0`, 415 s of CPU for the runs at 3.3 and 3.6 V). The 816 wiring capacitors and the inner nodes of the resistor segments remain, and the run is still over its budget of 120 s, which stays open in `signoff/pending`.
