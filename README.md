@@ -63,7 +63,7 @@ Device sizes come from gm/ID tables that `scripts/gmid.py` extracts from ngspice
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/` that instantiates the filter as it is used: input through 50 Ohm, `fast` through 1 kOhm with 10 ns edges, 10 kOhm in parallel with 20 pF on out, 10 uA into ibias from a source outside the IP with 2 pF on the pin, every supply from `{vdd}`. Every deck includes `benches/models.inc`, the kit's typical model lines, so it also runs alone under ngspice (`make bench-NAME`, in `build/bench-NAME`); signoff replaces those lines with each corner's own.
+Each bench is a plain ngspice deck in `benches/` that instantiates the filter as it is used: input through 50 Ohm, `fast` through 1 kOhm with 10 ns edges, 10 kOhm in parallel with 20 pF on out, 10 uA into ibias from a source outside the IP with 2 pF on the pin, every supply from `{vdd}`. Every deck includes `benches/models.inc`, the kit's typical model lines, so it also runs alone under ngspice (`make bench-NAME`, in `build/bench-NAME`); signoff replaces those lines with each corner's own. The function and powerup decks are the exception for now: they save the extracted core's flat net names, so they run only with the extracted core (listed in `signoff/pending`).
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -100,32 +100,32 @@ The input pair is common-centroid with dummies, the mirror load interleaved, the
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of this commit's cells on this machine (`signoff run signoff/aaf.toml` and `signoff run signoff/aaf_core.toml`), with aaf_core drawn and extracted (C only) and the rest of the filter as schematic with its estimated wiring, plate and shield capacitance. The crossings are in `doc/notes/crossings.md`. Mismatch figures are 30 fixed-seed samples at typ. "open" means that the row stands in `signoff/pending`, with its reason.
+The figures come from `.ci/run` on a clean clone of this commit's cells on this machine (`signoff run signoff/aaf.toml` and `signoff run signoff/aaf_core.toml`), with aaf_core drawn and extracted (C only, parallel fingers merged by `make pex`) and the rest of the filter as schematic with its estimated wiring, plate and shield capacitance. The crossings are in `doc/notes/crossings.md`. Mismatch figures are 30 fixed-seed samples at typ. "open" means that the row stands in `signoff/pending`, with its reason.
 
 | Row | Limit | typ | Range over the five corners | Netlist | Status |
 |---|---|---|---|---|---|
-| alias rejection, whole filter (function) | at least 35 dB | 49.18 dB | 45.61 (fast_hot) to 51.89 dB | extracted | met |
-| -3 dB corner, fast range | 0.55 to 1.45 MHz | 997.2 kHz | 815.7 kHz (slow_hot) to 1.2282 MHz (fast_cold) | extracted | met |
-| -3 dB corner, slow range | 55 to 145 kHz | 100.11 kHz | 81.31 kHz (slow_hot) to 124.31 kHz (fast_cold) | extracted | met |
-| peaking, fast range | at most 0.5 dB | 0.055 dB | 0.073 dB (fast_hot) | extracted | met |
+| alias rejection, whole filter (function) | at least 35 dB | 49.26 dB | 45.72 (fast_hot) to 51.95 dB | extracted | met |
+| -3 dB corner, fast range | 0.55 to 1.45 MHz | 996.0 kHz | 814.8 kHz (slow_hot) to 1.2265 MHz (fast_cold) | extracted | met |
+| -3 dB corner, slow range | 55 to 145 kHz | 100.11 kHz | 81.31 kHz (slow_hot) to 124.30 kHz (fast_cold) | extracted | met |
+| peaking, fast range | at most 0.5 dB | 0.053 dB | 0.070 dB (fast_hot) | extracted | met |
 | peaking, slow range | at most 0.5 dB | 0.0001 dB | 0.0002 dB (fast_hot) | extracted | met |
-| peaking under mismatch, fast and slow | at most 0.5 dB | 0.057 dB, 0.0002 dB | | extracted | met |
-| attenuation at 30 MHz, fast range | at least 35 dB | 49.18 dB | 45.61 dB (fast_hot) | extracted | met |
-| attenuation at 3 MHz, slow range | at least 35 dB | 58.70 dB | 55.36 dB (fast_hot) | extracted | met |
-| range ratio | 9.7 to 10.3 | 9.961 | 9.878 (fast_hot) to 10.035 (slow_cold) | extracted | met |
-| range ratio under mismatch | 9.7 to 10.3 | 9.956 to 9.967 | | extracted | met |
-| THD, fast range, 1 Vpp at 100 kHz | at most -60 dBc | | -78.3 dBc (slow_hot), -81.2 dBc (slow_cold) | extracted | met |
-| THD, slow range, 1 Vpp at 10 kHz | at most -60 dBc | | -88.0 dBc (slow_hot), -105.3 dBc (slow_cold) | extracted | met |
-| phase margin, follower into the load | at least 55 deg | 82.3 deg | 74.8 deg (fast_hot) | extracted | met |
-| phase margin of aaf_core alone (`signoff/aaf_core.toml`) | at least 55 deg | | 74.8 (fast_hot) to 86.8 deg | extracted | met |
+| peaking under mismatch, fast and slow | at most 0.5 dB | 0.054 dB, 0.0002 dB | | extracted | met |
+| attenuation at 30 MHz, fast range | at least 35 dB | 49.27 dB | 45.72 dB (fast_hot) | extracted | met |
+| attenuation at 3 MHz, slow range | at least 35 dB | 58.71 dB | 55.36 dB (fast_hot) | extracted | met |
+| range ratio | 9.7 to 10.3 | 9.949 | 9.866 (fast_hot) to 10.024 (slow_cold) | extracted | met |
+| range ratio under mismatch | 9.7 to 10.3 | 9.945 to 9.954 | | extracted | met |
+| THD, fast range, 1 Vpp at 100 kHz | at most -60 dBc | | -78.8 dBc (slow_hot), -82.2 dBc (slow_cold) | extracted | met |
+| THD, slow range, 1 Vpp at 10 kHz | at most -60 dBc | | -88.0 dBc (slow_hot), -105.1 dBc (slow_cold) | extracted | met |
+| phase margin, follower into the load | at least 55 deg | 82.4 deg | 75.0 deg (fast_hot) | extracted | met |
+| phase margin of aaf_core alone (`signoff/aaf_core.toml`) | at least 55 deg | | 74.8 (fast_hot) to 86.8 deg | extracted (Magic's netlist) | met |
 | supply current, load included | at most 1.6 mA | 0.805 mA | | extracted | met |
-| output noise, 1 kHz to 1 MHz (stretch) | at most 60 uV | 38.6 uV | 47.6 uV (slow_hot) | extracted | met |
-| output offset, mean and 3 sigma (stretch) | within 10 mV | -3.9 to +4.3 mV | | extracted | met |
+| output noise, 1 kHz to 1 MHz (stretch) | at most 60 uV | 38.7 uV | 47.7 uV (slow_hot) | extracted | met |
+| output offset, mean and 3 sigma (stretch) | within 10 mV | -5.8 to +5.2 mV | | extracted | met |
 | model corner against transistors | within 5% | | | | open, no model yet |
 | plate_min_v (project row) | at least -0.3 V, and -0.1 V with the input step | -0.025 V | -0.038 V (slow_hot) | extracted | met |
 | gate_max_v, function (project row) | at most 3.3 V | 2.973 V | 3.243 V (fast_cold), 3.243 V (slow_cold at 3.6 V) | extracted | met |
 | gate_max_v, ibias 10 us late (project row) | at most 3.3 V | 2.971 V | 3.241 V (fast_cold), 3.242 V (slow_cold at 3.6 V) | extracted | met |
-| operating point against power-up (project row) | within 1 mV | 0.3 uV | 0.5 uV | extracted | met at every corner and sample at typ; 6 of 190 op runs at the cold corners under mismatch fall back, open |
+| operating point against power-up (project row) | within 1 mV | 0.2 uV | 0.5 uV, 0.36 mV at typ under mismatch | extracted | met at every corner and sample at typ; 6 of 190 op runs at the cold corners under mismatch fall back, open |
 
 The DC operating point of the whole filter converges without ngspice's transient fallback at the five corners and at every sample at typ. At slow_cold and fast_cold under mismatch it still falls back in some samples (`doc/notes/rails-operating-point.md`), so the mismatch rows of the op bench hold typ only and the count stands open in `signoff/pending`. A fallback in the fast range agrees with its power-up transient within 1 uV, while one in the slow range lands 32 to 36 mV off, because the transient op stops before the C2 bank has settled.
 
@@ -133,13 +133,14 @@ aaf_core measures 86,938 um2 (signoff's figure, `signoff run signoff/aaf_core.to
 
 ### CPU time
 
-`.ci/run` on a clean clone took 15 minutes of wall time and 102 minutes of CPU on 8 cores, most of it in the seven function runs. On the extracted core one run of the function bench takes about 10 minutes of CPU, against 75 s on the schematic and a budget of 120 s, because Magic extracts each finger and dummy of the drawn core as a device of its own (445 devices). One op run takes about 30 s and one ac run about 10 s. The function bench's time-out is 25 minutes, and its budget stands open in `signoff/pending`.
+`.ci/run` on a clean clone took 8.6 minutes of wall time and 51 minutes of CPU on 8 cores (user and system time of the whole script). The spec check of `signoff/aaf.toml` took 459 s of wall time, and `signoff/aaf_core.toml` with its fault about 45 s. Most of the CPU goes into the seven function runs, each about 3.5 minutes of CPU on the extracted core against a budget of 120 s, which stays open in `signoff/pending` (`doc/notes/function-bench-time.md`). One op run takes about 45 s at slow_cold and one ac run about 8 s. The block benches range, rails and ota have no rows, so `signoff run` does not run them; each takes under 0.5 s of CPU per corner. The function bench's time-out is 25 minutes.
 
 ## Use
 
     make             # every bench at the typical corner, printing its figures
     make test        # the CI check: pytest, then signoff run on signoff/aaf.toml and signoff/aaf_core.toml
     make layout      # build/layout/aaf_core.gds
+    make pex         # the extracted core with its parallel fingers merged, build/pex/aaf_core.spice
     make bench-NAME  # one bench alone under plain ngspice at typ
     make op-count    # operating points reached only through the transient fallback
 
