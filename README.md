@@ -63,7 +63,7 @@ Device sizes come from gm/ID tables that `scripts/gmid.py` extracts from ngspice
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/` that instantiates the filter as it is used: input through 50 Ohm, `fast` through 1 kOhm with 10 ns edges, 10 kOhm in parallel with 20 pF on out, 10 uA into ibias from a source outside the IP with 2 pF on the pin, every supply from `{vdd}`. Every deck includes `benches/models.inc`, the kit's typical model lines, so it also runs alone under ngspice (`make bench-NAME`, in `build/bench-NAME`); signoff replaces those lines with each corner's own. The function and powerup decks are the exception for now: they save the extracted core's flat net names, so they run only with the extracted core (listed in `signoff/pending`).
+Each bench is a plain ngspice deck in `benches/` that instantiates the filter as it is used: input through 50 Ohm, `fast` through 1 kOhm with 10 ns edges, 10 kOhm in parallel with 20 pF on out, 10 uA into ibias from a source outside the IP with 2 pF on the pin, every supply from `{vdd}`. Every deck includes `benches/models.inc`, the kit's typical model lines, so it also runs alone under ngspice (`make bench-NAME`, in `build/bench-NAME`); signoff replaces those lines with each corner's own.
 
 | Bench | What it runs | Figures |
 |---|---|---|
