@@ -116,10 +116,13 @@ Severity is *serious* where a binding row of the specification would fail, and
        capacitors in the inverse ratio, with no bias current. The range
        stages are complementary, the switches are 1.5 times wider, and the
        amplifier's cascodes have a divider of their own.
+       The C1 keeper has a PMOS beside it, so it stays under 34 kOhm at the
+       top of the signal range.
      - ``op`` bench rows at every corner and 30 samples at typ, and
-       ``make op-count`` at slow_cold and fast_cold. On the extracted core 7
-       cold samples of 90 still fall back, so the item stays open
-       (``doc/notes/rails-operating-point.md``).
+       ``make op-count`` at slow_cold and fast_cold. On the extracted core 6
+       op runs of 190 (both ranges, 30 samples at typ, slow_cold and
+       fast_cold, and the five corners) still fall back, so the item stays
+       open (``doc/notes/rails-operating-point.md``).
    * - FC-2
      - fast_cold, ibias arriving after vdd. vsw was fed from ibias and the
        receiver of fast saw 3.6 V.
