@@ -133,7 +133,7 @@ aaf_core measures 86,938 um2 (signoff's figure, `signoff run signoff/aaf_core.to
 
 ### CPU time
 
-`.ci/run` on a clean clone took 8.6 minutes of wall time and 51 minutes of CPU on 8 cores (user and system time of the whole script). The spec check of `signoff/aaf.toml` took 459 s of wall time, and `signoff/aaf_core.toml` with its fault about 45 s. Most of the CPU goes into the seven function runs, each about 3.5 minutes of CPU on the extracted core against a budget of 120 s, which stays open in `signoff/pending` (`doc/notes/function-bench-time.md`). One op run takes about 45 s at slow_cold and one ac run about 8 s. The block benches range, rails and ota have no rows, so `signoff run` does not run them; each takes under 0.5 s of CPU per corner. The function bench's time-out is 25 minutes.
+`.ci/run` on a clean clone took 8.7 minutes of wall time and 53 minutes of CPU on 8 cores (user and system time of the whole script). The spec check of `signoff/aaf.toml` took 471 s of wall time, and `signoff/aaf_core.toml` with its fault about 45 s. Most of the CPU goes into the seven function runs, each about 3.5 minutes of CPU on the extracted core against a budget of 120 s, which stays open in `signoff/pending` (`doc/notes/function-bench-time.md`). One op run takes about 45 s at slow_cold and one ac run about 8 s. The block benches range, rails and ota have no rows, so `signoff run` does not run them; each takes under 0.5 s of CPU per corner. The function bench's time-out is 25 minutes.
 
 ## Use
 
