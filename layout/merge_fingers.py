@@ -23,28 +23,34 @@ def merge(lines):
             continue
         drain, gate, source, body, model = words[1:6]
         params = dict(word.split("=", 1) for word in words[6:])
+        if "l" not in params:
+            raise ValueError(f"{words[0]}: no length")
+        others = tuple(sorted((k, v) for k, v in params.items() if k not in SUMMED + ("l",)))
         values = {key: number(params.get(key, "1" if key == "ng" else "0")) for key in SUMMED}
         if drain > source:
             drain, source = source, drain
             values = {SWAPPED.get(key, key): value for key, value in values.items()}
-        key = (model, drain, gate, source, body, params["l"])
+        key = (model, drain, gate, source, body, params["l"], others)
         if key not in devices:
             devices[key] = {name: 0.0 for name in SUMMED}
-            order.append((key, words[0], params))
+            order.append((key, words[0]))
         for name in SUMMED:
             devices[key][name] += values[name]
 
     merged = []
-    for key, name, params in order:
-        model, drain, gate, source, body, length = key
+    for key, name in order:
+        model, drain, gate, source, body, length, others = key
         total = devices[key]
-        extra = " ".join(f"{k}={v}" for k, v in params.items() if k not in SUMMED + ("l",))
+        extra = " ".join(f"{k}={v}" for k, v in others)
         merged.append(
             f"{name} {drain} {gate} {source} {body} {model} w={total['w']:.6g} l={length} ng={round(total['ng'])} "
             f"ad={total['ad']:.6g} as={total['as']:.6g} pd={total['pd']:.6g} ps={total['ps']:.6g} {extra}".rstrip()
         )
 
-    ends = max(index for index, line in enumerate(kept) if line.lower().startswith(".ends"))
+    ends = [index for index, line in enumerate(kept) if line.lower().startswith(".ends")]
+    if not ends:
+        raise ValueError("no .ends")
+    ends = ends[-1]
     return kept[:ends] + merged + kept[ends:], len(order)
 
 

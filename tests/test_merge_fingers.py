@@ -64,5 +64,17 @@ def test_garbled_value_fails():
 
 def test_missing_length_fails():
     broken = [line.replace(" l=0.6u", "") if line.startswith("X0") else line for line in DECK]
-    with pytest.raises(KeyError):
+    with pytest.raises(ValueError, match="no length"):
         merge_fingers.merge(broken)
+
+
+def test_fingers_with_other_parameters_stay_apart():
+    changed = [line.replace("pre_layout=0", "pre_layout=0 m=2") if line.startswith("X1") else line for line in DECK]
+    lines, count = merge_fingers.merge(changed)
+    assert count == 4
+    assert devices(lines)["X1"][1]["m"] == "2"
+
+
+def test_missing_ends_fails():
+    with pytest.raises(ValueError, match="no .ends"):
+        merge_fingers.merge(DECK[:-1])
