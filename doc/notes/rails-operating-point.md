@@ -23,7 +23,7 @@ With aaf_core drawn and extracted, `signoff run signoff/aaf.toml` with the op be
 
 A run of the op bench at slow_cold with 30 samples (`signoff sim signoff/aaf.toml op --corner slow_cold --samples 30`) fell back at the same six samples. Samples 1 and 9 fell back in the slow range and landed 34 mV from their power-up, because ngspice's transient op stops before the C2 bank has settled through R1 and R2. Every slow-range fallback seen since lands 32 to 36 mV off for the same reason. The fast-range fallbacks agree with their power-up within 1 uV.
 
-The variants below were counted on scratch copies of the extracted core, with the op analysis alone in each range at 30 samples at slow_cold, fast_cold and typ and at the five nominal corners (190 runs each, the op bench's deck and seeds).
+The variants below were counted on scratch copies of the extracted core. A scratch script took the deck that `signoff sim signoff/aaf.toml op --corner slow_cold --samples 30` writes, set each corner's model lines, seed, temperature and supply, and ran the op analysis alone under ngspice in each range at 30 samples at slow_cold, fast_cold and typ and at the five nominal corners (190 runs each). It counted a run as a fallback where ngspice printed 'Transient op started'. Its first run reproduced the six fallbacks that signoff gave at slow_cold.
 
 | Variant | Fallbacks |
 |---|---|
