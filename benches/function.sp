@@ -18,9 +18,9 @@ rfast fsrc fast 1k
 vbase base 0 pwl(0 1.1 301u 1.1 302u 1.6 340u 1.6 340.01u 0.6 360u 0.6 361u 1.1)
 
 * tones at fc/10 and 30 fc of the range, gated on whole periods
-btone src base v = (0.25*sin(2*pi*1e5*(time-30u)) + 0.2*sin(2*pi*30e6*(time-30u)))*u(time-30u)*u(50u-time)
-+ + (0.25*sin(2*pi*1e4*(time-100u)) + 0.2*sin(2*pi*3e6*(time-100u)))*u(time-100u)*u(300u-time)
-+ + (0.25*sin(2*pi*1e5*(time-370u)) + 0.2*sin(2*pi*30e6*(time-370u)))*u(time-370u)*u(390u-time)
+btone src base v = (0.25*sin(2*pi*1e5*(time-35u)) + 0.2*sin(2*pi*30e6*(time-35u)))*u(time-35u)*u(50u-time)
++ + (0.25*sin(2*pi*1e4*(time-180u)) + 0.2*sin(2*pi*3e6*(time-180u)))*u(time-180u)*u(300u-time)
++ + (0.25*sin(2*pi*1e5*(time-375u)) + 0.2*sin(2*pi*30e6*(time-375u)))*u(time-375u)*u(390u-time)
 rsrc src in 50
 
 .control
@@ -30,9 +30,9 @@ set wr_vecnames
 set numdgt=15
 save v(in) v(fast) v(ibias) v(out) v(vdd) v(xdut.c1s) v(xdut.c2s) v(xdut.x) v(xdut.xcore.vlo) v(xdut.xcore.vsw) v(xdut.xcore.xota_biasn) v(xdut.xcore.xota_biasp) v(xdut.xcore.xota_gn) v(xdut.xcore.xota_gp) v(xdut.xcore.xota_tail) v(xdut.xcore.xota_xbias_biasp_low) v(xdut.xcore.xota_xbias_cas_n) v(xdut.xcore.xota_xbias_cas_p) v(xdut.xcore.xota_xbias_cascode) v(xdut.xcore.xota_xbias_pbias) v(xdut.xcore.xota_xbias_pquiet) v(xdut.xcore.xota_xbias_quiet_low) v(xdut.xcore.xota_xbias_sink) v(xdut.xcore.xota_xbias_sink_high) v(xdut.xcore.xota_xinput_mirror) v(xdut.xcore.xota_xoutput_stackn) v(xdut.xcore.xota_xoutput_stackp) v(xdut.xcore.xrange_c2_gate) v(xdut.xcore.xrange_c2_mid) v(xdut.xcore.xrange_c2a_gate) v(xdut.xcore.xrange_c2a_low) v(xdut.xcore.xrange_fast_b) v(xdut.xcore.xrange_fast_n) v(xdut.xcore.xrange_keep2_gate) v(xdut.xcore.xrange_keep2_in) v(xdut.xcore.xrange_keep2_mid) v(xdut.xcore.xrange_keep2_pgate) v(xdut.xcore.xrange_rx) v(xdut.xcore.xrange_tg_ngate) v(xdut.xcore.xrange_tg_pgate) v(xdut.y) v(xdut.xcore.xota.biasn) v(xdut.xcore.xota.biasp) v(xdut.xcore.xota.gn) v(xdut.xcore.xota.gp) v(xdut.xcore.xota.tail) v(xdut.xcore.xota.xbias.biasp_low) v(xdut.xcore.xota.xbias.cas_n) v(xdut.xcore.xota.xbias.cas_p) v(xdut.xcore.xota.xbias.cascode) v(xdut.xcore.xota.xbias.pbias) v(xdut.xcore.xota.xbias.pquiet) v(xdut.xcore.xota.xbias.quiet_low) v(xdut.xcore.xota.xbias.sink) v(xdut.xcore.xota.xbias.sink_high) v(xdut.xcore.xota.xinput.mirror) v(xdut.xcore.xota.xoutput.stackn) v(xdut.xcore.xota.xoutput.stackp) v(xdut.xcore.xrange.c2_gate) v(xdut.xcore.xrange.c2_mid) v(xdut.xcore.xrange.c2a_gate) v(xdut.xcore.xrange.c2a_low) v(xdut.xcore.xrange.fast_b) v(xdut.xcore.xrange.fast_n) v(xdut.xcore.xrange.keep2_gate) v(xdut.xcore.xrange.keep2_in) v(xdut.xcore.xrange.keep2_mid) v(xdut.xcore.xrange.keep2_pgate) v(xdut.xcore.xrange.rx) v(xdut.xcore.xrange.tg_ngate) v(xdut.xcore.xrange.tg_pgate)
 
-* a tight truncation-error bound gives ten or more points in each 30 mhz period where that tone is
-* present, at a third of the time that a 2 ns step limit over the whole run costs
-option trtol=0.1
+* trtol=1 puts about 26 points in each 30 mhz period where that tone is present (largest gap 2.4 ns,
+* against the 3.3 ns that the tone measurement accepts) and takes long steps elsewhere
+option trtol=1
 tran 1n 390u 0 20n
 wrdata function.dat v(in) v(out)
 
