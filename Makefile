@@ -1,9 +1,9 @@
 CONFIG := signoff/aaf.toml
-BENCHES := function ac thd stability supply noise offset powerup op range rails ota
+BENCHES := function ac thd stability supply noise offset powerup op range rails ota overload psrr
 CORNERS := typ slow_cold slow_hot fast_cold fast_hot
 PYTHON ?= python3
 
-.PHONY: all typ test pytest signoff signoff-core gmid gmid-corners clean $(addprefix bench-,$(BENCHES))
+.PHONY: all typ test pytest signoff signoff-core psrr gmid gmid-corners clean $(addprefix bench-,$(BENCHES))
 
 all: typ
 
@@ -21,7 +21,7 @@ $(addprefix bench-,$(BENCHES)): bench-%:
 	@mkdir -p build/$@
 	cd build/$@ && cp ../../benches/.spiceinit . && PDK=ihp-sg13g2 ngspice -b ../../benches/$*.sp
 
-test: pytest signoff signoff-core
+test: pytest signoff signoff-core psrr
 
 pytest:
 	$(PYTHON) -m pytest -q
@@ -31,6 +31,10 @@ signoff: pex
 
 signoff-core: layout lvs-schematic
 	signoff run signoff/aaf_core.toml
+
+# supply rejection has no row, so signoff run leaves it out; the curves land in build/signoff/psrr/spec/psrr/CORNER
+psrr: pex
+	signoff sim $(CONFIG) psrr --corner typ,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 --out build/signoff/psrr
 
 gmid:
 	$(PYTHON) scripts/gmid.py --corner typ
