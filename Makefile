@@ -83,3 +83,18 @@ op-count: pex
 .PHONY: layout-png
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/aaf_core.gds doc/aaf_core_layout.png
+
+# datasheet and its plots, from the output folders of signoff run on both configurations (and make psrr
+# once signoff/aaf.toml lists that bench)
+AAF_RUN ?= build/signoff/aaf
+CORE_RUN ?= build/signoff/aaf_core
+PSRR_RUN ?= build/signoff/psrr
+AC_RUN ?= $(AAF_RUN)
+AC_COMMAND ?=
+
+.PHONY: plots datasheet
+plots:
+	$(PYTHON) scripts/plots.py --aaf $(AAF_RUN) --ac $(AC_RUN) $(if $(AC_COMMAND),--ac-command "$(AC_COMMAND)") --psrr $(PSRR_RUN)
+
+datasheet: plots
+	$(PYTHON) scripts/datasheet.py --aaf $(AAF_RUN) --core $(CORE_RUN) --psrr $(PSRR_RUN)

@@ -16,6 +16,8 @@ cload out 0 20p
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * fast range
 ac dec 100 1k 100meg
@@ -28,6 +30,7 @@ meas ac fc_fast_hz when gain=$&level fall=1
 let peaking_fast_db = gmax_fast - g0_fast
 let atten_fast_db = g0_fast - g30_fast
 print peaking_fast_db atten_fast_db
+wrdata ac_fast.dat gain
 set fc_fast = $&fc_fast_hz
 
 * slow range
@@ -43,5 +46,6 @@ let peaking_slow_db = gmax_slow - g0_slow
 let atten_slow_db = g0_slow - g3_slow
 let ratio = $fc_fast / fc_slow_hz
 print peaking_slow_db atten_slow_db ratio
+wrdata ac_slow.dat gain
 .endc
 .end
