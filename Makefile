@@ -2,17 +2,20 @@ CONFIG := signoff/aaf.toml
 BENCHES := function ac thd stability supply noise offset powerup op range rails ota
 CORNERS := typ slow_cold slow_hot fast_cold fast_hot
 PYTHON ?= python3
+comma := ,
+empty :=
+space := $(empty) $(empty)
 
-.PHONY: all typ test pytest signoff signoff-core gmid gmid-corners clean $(addprefix bench-,$(BENCHES))
+.PHONY: all typ test pytest signoff signoff-core gmid gmid-corners clean model model-dr5 sweeps $(addprefix bench-,$(BENCHES))
 
 all: typ
 
 # every bench at the typical corner, then the table of its rows
-typ: pex
-	@for bench in $(BENCHES); do \
+typ: pex model
+	@for bench in $(BENCHES) model; do \
 		signoff sim $(CONFIG) $$bench --corner typ > /dev/null || exit 1; \
 	done
-	@for bench in $(BENCHES); do \
+	@for bench in $(BENCHES) model; do \
 		echo; echo "## $$bench"; cat build/signoff/aaf.sim.$$bench/spec/table.md; \
 	done
 
@@ -26,7 +29,7 @@ test: pytest signoff signoff-core
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: pex
+signoff: pex model
 	signoff run $(CONFIG)
 
 signoff-core: layout lvs-schematic
@@ -40,6 +43,25 @@ gmid-corners:
 
 clean:
 	rm -rf build
+
+# verilog-a model of the filter, which the model bench loads
+model: build/model/aaf.osdi
+
+build/model/aaf.osdi: model/aaf.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# model without the node capacitance at X and Y and the switch resistance, outside CI
+model-dr5: pex model
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 2 --out build/signoff/model_dr5
+	@for corner in $(CORNERS); do \
+		echo "## $$corner"; $(PYTHON) -m aafmeas.model --dr5 build/signoff/model_dr5/spec/model/$$corner || exit 1; \
+	done
+
+# long sweeps of the model at every corner, outside CI; the plot needs matplotlib
+sweeps: pex model
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 2 --out build/signoff/model_sweeps
+	$(PYTHON) -m aafmeas.sweeps --runs build/signoff/model_sweeps/spec/model --corners $(CORNERS)
 
 # layout
 LAYOUT_PYTHON ?= build/venv/bin/python
