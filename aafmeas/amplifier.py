@@ -5,7 +5,6 @@ from dataclasses import dataclass
 import numpy as np
 
 ZOUT_HZ = (1e6, 10e6, 30e6, 100e6)
-NAMES = ("fp1", "fz", "fp2", "rout_hf")
 
 
 @dataclass
