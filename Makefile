@@ -1,12 +1,12 @@
 CONFIG := signoff/aaf.toml
-BENCHES := function ac thd stability supply noise offset powerup op range rails ota overload psrr
+BENCHES := function ac thd stability supply noise offset powerup op range rails ota overload psrr rating
 CORNERS := typ slow_cold slow_hot fast_cold fast_hot
 PYTHON ?= python3
 comma := ,
 empty :=
 space := $(empty) $(empty)
 
-.PHONY: all typ test pytest signoff signoff-core psrr gmid gmid-corners clean model model-dr5 sweeps $(addprefix bench-,$(BENCHES))
+.PHONY: all typ test pytest signoff signoff-core psrr rating gmid gmid-corners clean model model-dr5 sweeps $(addprefix bench-,$(BENCHES))
 
 all: typ
 
@@ -24,7 +24,7 @@ $(addprefix bench-,$(BENCHES)): bench-%:
 	@mkdir -p build/$@
 	cd build/$@ && cp ../../benches/.spiceinit . && PDK=ihp-sg13g2 ngspice -b ../../benches/$*.sp
 
-test: pytest signoff signoff-core psrr
+test: pytest signoff signoff-core psrr rating
 
 pytest:
 	$(PYTHON) -m pytest -q
@@ -38,6 +38,10 @@ signoff-core: layout lvs-schematic
 # supply rejection has no row, so signoff run leaves it out; the curves land in build/signoff/psrr/spec/psrr/CORNER
 psrr: pex
 	signoff sim $(CONFIG) psrr --corner typ,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 --out build/signoff/psrr
+
+# the input at vdd + 0.3 V and vss - 0.3 V through power-up and with vdd off, at the top of the supply
+rating: pex
+	signoff sim $(CONFIG) rating --corner typ,slow_cold,slow_hot,fast_cold,fast_hot --at vdd=3.6 --samples 0 --out build/signoff/rating
 
 gmid:
 	$(PYTHON) scripts/gmid.py --corner typ

@@ -369,37 +369,24 @@ def device_area(path, models=("cap_cmim", "rppd")):
     return {model: (count, area) for model, (count, area) in found.items()}
 
 
-def read_model_sweeps(folder):
-    """Model sweeps as [(file, source line, {column: array})]: CSV files whose leading # lines name their run."""
-    folder = Path(folder)
-    paths = sorted(folder.glob("*.csv")) if folder.is_dir() else []
-    if not paths:
-        raise ValueError(f"{folder}: no model sweep (*.csv)")
-    found = []
-    for path in paths:
-        lines = [line for line in path.read_text().split("\n") if line.strip()]
-        leading = next((index for index, line in enumerate(lines) if not line.startswith("#")), len(lines))
-        comments = [line[1:].strip() for line in lines[:leading]]
-        body = lines[leading:]
-        if any(line.startswith("#") for line in body):
-            raise ValueError(f"{path}: a # line below the header")
-        if not comments or not comments[0]:
-            raise ValueError(f"{path}: no leading # line naming the run that made it")
-        table = list(csv.reader(body))
-        if len(table) < 3 or len(table[0]) < 2:
-            raise ValueError(f"{path}: needs a header of two columns or more and two rows")
-        if len(set(table[0])) != len(table[0]):
-            raise ValueError(f"{path}: the header repeats a column")
-        columns = {}
-        for index, name in enumerate(table[0]):
-            try:
-                data = np.array([float(fields[index]) for fields in table[1:]])
-            except (ValueError, IndexError):
-                raise ValueError(f"{path}: column {name} holds a field that is not a number") from None
-            if not np.all(np.isfinite(data)):
-                raise ValueError(f"{path}: column {name} is not finite")
-            columns[name] = data
-        if any(len(fields) != len(table[0]) for fields in table[1:]):
-            raise ValueError(f"{path}: a row has another number of fields than the header")
-        found.append((path.name, comments[0], columns))
-    return found
+def read_table(path):
+    """A generated CSV file as (source line, [{column: text}]): its leading # line names the run that made it."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    lines = [line for line in path.read_text().split("\n") if line.strip()]
+    leading = next((index for index, line in enumerate(lines) if not line.startswith("#")), len(lines))
+    comments = [line[1:].strip() for line in lines[:leading]]
+    body = lines[leading:]
+    if any(line.startswith("#") for line in body):
+        raise ValueError(f"{path}: a # line below the header")
+    if not comments or not comments[0]:
+        raise ValueError(f"{path}: no leading # line naming the run that made it")
+    table = list(csv.reader(body))
+    if len(table) < 2 or len(table[0]) < 2:
+        raise ValueError(f"{path}: needs a header of two columns or more and a row")
+    if len(set(table[0])) != len(table[0]):
+        raise ValueError(f"{path}: the header repeats a column")
+    if any(len(fields) != len(table[0]) or not all(fields) for fields in table[1:]):
+        raise ValueError(f"{path}: a row has another number of fields than the header, or an empty one")
+    return comments[0], [dict(zip(table[0], fields)) for fields in table[1:]]

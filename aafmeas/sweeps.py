@@ -22,8 +22,8 @@ def measure(frequency, gain_db, nominal):
     stop_frequency, attenuation = response.attenuation(frequency, gain_db, frequency[0], nominal, 100 * nominal)
     band_frequency, rejection = response.attenuation(frequency, gain_db, nominal / 10, BAND[0] * nominal,
                                                      BAND[1] * nominal)
-    stop_worst, stop_where = response.worst(*_above(stop_frequency, attenuation, 30 * nominal))
-    band_worst, band_where = response.worst(band_frequency, rejection)
+    stop_worst, stop_where = _least(frequency, gain_db, frequency[0], 30 * nominal, 100 * nominal)
+    band_worst, band_where = _least(frequency, gain_db, nominal / 10, BAND[0] * nominal, BAND[1] * nominal)
     low, at_tenth, at_thirty = response.gain_at(frequency, gain_db, [frequency[0], nominal / 10, 30 * nominal])
     figures = {"attenuation_30fc_db": float(low - at_thirty), "attenuation_min_db": stop_worst,
                "attenuation_min_hz": stop_where, "rejection_30fc_db": float(at_tenth - at_thirty),
@@ -31,9 +31,16 @@ def measure(frequency, gain_db, nominal):
     return figures, (stop_frequency, attenuation), (band_frequency, rejection)
 
 
-def _above(frequency, values, start):
-    inside = frequency >= start * (1 - 1e-9)
-    return frequency[inside], values[inside]
+def _least(frequency, gain_db, reference_hz, start, stop):
+    """Least attenuation from start to stop against the gain at reference_hz, with both ends interpolated,
+    since they seldom fall on the grid."""
+    inside_frequency, inside = response.attenuation(frequency, gain_db, reference_hz, start, stop)
+    reference, at_start, at_stop = response.gain_at(frequency, gain_db, [reference_hz, start, stop])
+    order = np.argsort(np.concatenate([[start, stop], inside_frequency]), kind="stable")
+    candidates = np.concatenate([[start, stop], inside_frequency])[order]
+    values = np.concatenate([[reference - at_start, reference - at_stop], inside])[order]
+    keep = np.concatenate([[True], np.diff(candidates) > 0])
+    return response.worst(candidates[keep], values[keep])
 
 
 def write_table(path, comment, frequency, columns):

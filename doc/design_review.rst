@@ -65,9 +65,13 @@ Severity is *serious* where a binding row of the specification would fail, and
      - Fast range at typ. A model built from the drawn R and C alone misses
        the fast corner by 10 to 17%.
      - serious
-     - The model is to take the fast-range node capacitance and the switch
-       resistance from block runs at each corner.
-     - Not built yet. The model rows stand in ``signoff/pending``.
+     - The model takes the fast-range node capacitance at X and Y and the
+       switch resistance from runs of aaf_core at each corner, beside the
+       amplifier's gain, poles and output impedance.
+     - ``model_fc_fast`` and ``model_fc_slow`` rows at every corner (0.20%
+       and 0.011% worst). With those terms set to zero the model misses the
+       fast corner by 6.8 to 8.6% (``make model-dr5``,
+       ``doc/notes/model-dr5.md``).
    * - DR-6
      - fast_cold. 300 Ohm of output impedance at 30 MHz gives a feedthrough
        floor of -42 dB and costs 5 degrees of phase margin.
@@ -136,19 +140,31 @@ Severity is *serious* where a binding row of the specification would fail, and
      - Input overload across the range changes at 3.6 V. gate_max_v covered
        aaf_range only.
      - serious
-     - gate_max_v now covers every device of aaf_core.
-     - ``gate_max`` rows of the function bench. The overload bench is not
-       built yet and stands open in ``signoff/pending``.
+     - gate_max_v now covers every device of aaf_core, and an overload
+       bench drives the input to each rail and rail to rail across both
+       range changes at 3.6 V.
+     - ``gate_max`` rows of the function bench, and the
+       ``overload_plate_min`` and ``overload_gate_max`` rows at slow and
+       fast corners at 3.6 V: -0.285 V (slow_cold) and 3.396 V (fast_hot,
+       the C1 keeper), against -0.3 V and the supply's 3.6 V. The longest
+       recovery is 28 us (slow_hot), printed as recovery_us.
    * - FC-4
      - Input at a rail before vdd rises.
      - minor
-     - Absolute maximum ratings in the datasheet, not written yet.
-     - open in ``signoff/pending``
+     - The datasheet rates the input from vss - 0.3 V to vdd + 0.3 V, also
+       while vdd is off or ramping.
+     - ``make rating``: at the edges of that rating the C1 keeper's PMOS sees
+       3.621 V at slow_hot and c1s reaches -0.535 V at typ, which miss the
+       criteria of the overload rows and stand open in ``signoff/pending``
+       (``doc/notes/input-rating.md``).
    * - FC-5
      - Supply rejection of -14.5 dB at 10 MHz.
      - minor
-     - A psrr bench with its curve in the datasheet, not built yet.
-     - open in ``signoff/pending``
+     - A psrr bench with its curve in the datasheet. The rejection itself
+       is not improved.
+     - ``make psrr`` at the five corners: 11.3 to 16.2 dB at 10 MHz in the
+       fast range and 6.9 to 8.2 dB at worst up to 100 MHz
+       (``doc/notes/supply-rejection.md``, the datasheet's supply rejection).
    * - FC-6
      - Two levels of vsw after power-up.
      - minor

@@ -72,6 +72,7 @@ class Inputs:
     plots: dict
     psrr: Path | None
     sweeps: Path | None
+    rating: Path | None
 
 
 # numbers and units
@@ -278,7 +279,9 @@ def read_inputs(args):
 
     psrr = args.psrr if "psrr" in config.benches else None
     sweeps = args.sweeps if "model" in config.benches else None
-    return Inputs(config, values, report, args.aaf, core_config, core_values, core_report, pending, areas, plots, psrr, sweeps)
+    rating = args.rating if "rating" in config.benches else None
+    return Inputs(config, values, report, args.aaf, core_config, core_values, core_report, pending, areas, plots, psrr,
+                  sweeps, rating)
 
 
 def read_plots(doc):
@@ -410,12 +413,8 @@ def ratings(inputs):
         if reason is None:
             raise ValueError("the overload bench is neither configured nor open in signoff/pending")
         overload = f"The input at the rails with vdd up was not characterised: {reason}."
-    signal = ("With vdd off the input must stay within 0.3 V of vss, and while vdd ramps it must stay below "
-              "vdd + 0.3 V. In the review of the first cut (item FC-4 of the design review), the input at 3.6 V before "
-              "vdd rose let the waking output push X and Y about 0.65 V above the input through C1, which put "
-              "4.24 V on the C1 keeper's gate at fast_cold, and 1.6 V on the input before vdd gave a largest "
-              "gate-oxide voltage of 3.13 V. Those cases were not run again on the present cells. A power-up with "
-              f"the input already at 1.1 V is run by the powerup and function benches ({aaf}). {overload}")
+    signal = (f"A power-up with the input already at 1.1 V is run by the powerup and function benches ({aaf}). "
+              f"{overload} {input_rating(inputs)}")
 
     fast = ("The function bench drives `fast` between vss and vdd through 1 kOhm with 10 ns edges, and the "
             "powerup bench lets it rise with vdd, with the gate-oxide rows above met at every corner. `fast` beyond "
@@ -437,6 +436,32 @@ def ratings(inputs):
         "| Temperature | -40 to 125 C | The corners' range. Beyond it was not characterised. |",
         "",
     ]
+
+
+def input_rating(inputs):
+    """The rating bench: the input at vdd + 0.3 V and vss - 0.3 V through power-up and with vdd off."""
+    if inputs.rating is None:
+        reason = results.pending_reason(inputs.pending, "input_rating")
+        if reason is None:
+            raise ValueError("the rating bench is neither configured nor open in signoff/pending")
+        return f"The input at the edges of its rating was not characterised: {reason}."
+    corners = [corner["name"] for corner in inputs.config.corners]
+    folders = results.run_folders(inputs.rating, "rating", corners)
+    missing = sorted(set(corners) - {results.folder_where(name, corners)[0] for name in folders})
+    if missing:
+        raise ValueError(f"{Path(inputs.rating) / 'spec' / 'rating'}: no run at {', '.join(missing)}")
+    gates = {name: results.printed(path, "gate_max_v") for name, path in folders.items()}
+    plates = {name: results.printed(path, "plate_min_v") for name, path in folders.items()}
+    gate = max(gates, key=gates.get)
+    plate = min(plates, key=plates.get)
+    text = (f"With the input at vdd + 0.3 V through a power-up in which ibias arrives 10 us late, a power-down and vdd "
+            f"off, then at vss - 0.3 V with vdd off and through a second power-up, the largest gate-oxide voltage is "
+            f"{number(gates[gate])} V ({folder_text(gate, corners)}) and the lowest bank plate {number(plates[plate])} V "
+            f"({folder_text(plate, corners)}), from `make rating`.")
+    reason = results.pending_reason(inputs.pending, "input_rating")
+    if reason:
+        text += f" This stands open: {reason}."
+    return text
 
 
 def typical_corner(config):
@@ -733,19 +758,53 @@ def model(inputs, groups):
     if reason:
         lines += [f"The run with the fast-range node capacitance and the switch resistance set to zero stands open: "
                   f"{reason}.", ""]
+    else:
+        lines += ["With the fast-range node capacitance at X and Y and the switch resistance set to zero, the model "
+                  "misses the fast corner by more than 5% at every corner (`make model-dr5`, recorded in "
+                  "doc/notes/model-dr5.md), so those terms carry the agreement above.", ""]
     return lines
+
+
+SWEEP_COLUMNS = ("corner", "range", "attenuation_30fc_db", "attenuation_min_db", "attenuation_min_hz",
+                 "rejection_min_db", "rejection_min_hz")
 
 
 def sweeps(inputs):
-    lines = ["### Sweeps on the model", ""]
-    for name, source, columns in results.read_model_sweeps(inputs.sweeps):
-        first, *rest = columns
-        lines += [f"{name} sweeps {first} from {number(columns[first].min())} to {number(columns[first].max())} "
-                  f"in {len(columns[first])} points ({source}).", "",
-                  "| Column | Min | Max |", "|---|---|---|"]
-        lines += [f"| {column} | {number(columns[column].min())} | {number(columns[column].max())} |" for column in rest]
-        lines += ["", plot_block(inputs, f"sweep_{Path(name).stem}.png"), ""]
+    """The summary of the long sweeps on the model, doc/sweeps/summary.csv, as a table of both ranges at each corner."""
+    path = Path(inputs.sweeps) / "summary.csv"
+    source, rows = results.read_table(path)
+    missing = [name for name in SWEEP_COLUMNS if name not in rows[0]]
+    if missing:
+        raise ValueError(f"{path}: no column {', '.join(missing)}")
+    corners = [corner["name"] for corner in inputs.config.corners]
+    found = {(row["corner"], row["range"]): row for row in rows}
+    lines = ["### Sweeps on the model", "",
+             f"Attenuation against the gain at 1 kHz from fc to 100 fc, and alias rejection of a tone from 20 fc to "
+             f"40 fc against one at fc/10, on the model at 200 points a decade. Every figure here is model. "
+             f"The table is read from doc/sweeps/summary.csv, which says: {source}.",
+             "", "| Corner | Range | Attenuation at 30 fc (dB) | Least attenuation, 30 fc to 100 fc (dB) | "
+             "Least rejection, 20 fc to 40 fc (dB) |", "|---|---|---|---|---|"]
+    for corner in corners:
+        for band in ("fast", "slow"):
+            row = found.get((corner, band))
+            if row is None:
+                raise ValueError(f"{path}: no row for {corner} in the {band} range")
+            try:
+                figures = [float(row[name]) for name in SWEEP_COLUMNS[2:]]
+            except ValueError:
+                raise ValueError(f"{path}: a figure of {corner}, {band} range is not a number") from None
+            attenuation, least, least_hz, rejection, rejection_hz = figures
+            lines.append(f"| {corner} | {band} | {number(attenuation)} | {number(least)} at {hertz(least_hz)} | "
+                         f"{number(rejection)} at {hertz(rejection_hz)} |")
+    lines += ["", plot_block(inputs, "model_sweeps.png"), ""]
     return lines
+
+
+def hertz(value):
+    for factor, unit in ((1e6, "MHz"), (1e3, "kHz")):
+        if value >= factor:
+            return f"{number(value / factor)} {unit}"
+    return f"{number(value)} Hz"
 
 
 def area(inputs):
@@ -803,6 +862,7 @@ def main(argv=None):
     parser.add_argument("--core", type=Path, default=Path("build/signoff/aaf_core"), help="output folder of signoff run on aaf_core")
     parser.add_argument("--psrr", type=Path, default=Path("build/signoff/psrr"), help="output folder of make psrr")
     parser.add_argument("--sweeps", type=Path, default=Path("doc/sweeps"))
+    parser.add_argument("--rating", type=Path, default=Path("build/signoff/rating"), help="output folder of make rating")
     parser.add_argument("--pending", type=Path, default=Path("signoff/pending"))
     parser.add_argument("--cells", type=Path, default=Path("cells/aaf.spice"))
     parser.add_argument("--doc", type=Path, default=Path("doc"), help="folder of the plots and plots.csv")

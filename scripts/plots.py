@@ -19,8 +19,6 @@ RANGES = ("fast", "slow")
 HARMONICS = 9
 COLOURS = {"typ": "black", "slow_cold": "tab:blue", "slow_hot": "tab:purple", "fast_cold": "tab:green",
            "fast_hot": "tab:red"}
-MODEL_FILES = {"fast": "model_fast.dat", "slow": "model_slow.dat"}
-MODEL_COLUMNS = ("model_db", "transistors_db")
 SIZE = (7.0, 4.2)
 DPI = 100
 
@@ -61,15 +59,20 @@ def psrr_curves(run, corners):
 
 
 def model_curves(run, corners):
-    """{corner: {range: (frequency, model dB, transistors dB)}} from the model bench's run folders."""
+    """{corner: {range: (frequency, model dB, transistors dB)}} from model_ac.dat and transistor_RANGE.dat of the
+    model bench's run folders, which share one frequency grid."""
     curves = {}
     for corner, folder in corner_folders(run, "model", corners).items():
+        model = results.read_sweep(folder / "model_ac.dat")
         curves[corner] = {}
-        for band, name in MODEL_FILES.items():
-            path = folder / name
-            data = results.read_sweep(path)
-            curves[corner][band] = (data["frequency"],) + tuple(results.column(data, name, path)
-                                                                for name in MODEL_COLUMNS)
+        for band in RANGES:
+            path = folder / f"transistor_{band}.dat"
+            transistors = results.read_sweep(path)
+            gains = (results.column(model, band, folder / "model_ac.dat"), results.column(transistors, band, path))
+            if len(transistors["frequency"]) != len(model["frequency"]) or not np.allclose(
+                    transistors["frequency"], model["frequency"], rtol=1e-9):
+                raise ValueError(f"{path}: the frequencies differ from those of {folder / 'model_ac.dat'}")
+            curves[corner][band] = (model["frequency"],) + gains
     return curves
 
 
@@ -224,19 +227,6 @@ def plot_model(curves, path, title, run):
     save(fig, path)
 
 
-def plot_sweep(columns, path, title, run):
-    fig, axes = figure(title, run)
-    axis = axes[0, 0]
-    first, *rest = columns
-    draw = axis.semilogx if first.endswith("_hz") or first.startswith("frequency") else axis.plot
-    for name in rest:
-        draw(columns[first], columns[name], linewidth=1, label=name)
-    axis.set_xlabel(first)
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=7)
-    save(fig, path)
-
-
 def hertz(value):
     for factor, unit in ((1e6, "MHz"), (1e3, "kHz")):
         if value >= factor:
@@ -277,10 +267,10 @@ def make(args):
         plot_model(model_curves(args.aaf, corners), args.doc / "model.png",
                    f"Model against transistors (model, {kind})", aaf_run)
         record("model.png", "AC magnitude of the model against the transistors", f"model and {kind}", aaf_run)
-        for name, source, columns in results.read_model_sweeps(args.sweeps):
-            plot_name = f"sweep_{Path(name).stem}.png"
-            plot_sweep(columns, args.doc / plot_name, f"{Path(name).stem} (model)", source)
-            record(plot_name, f"Sweep {Path(name).stem} on the model", "model", source)
+        sweeps = args.doc / "model_sweeps.png"
+        if not sweeps.is_file():
+            raise ValueError(f"{sweeps}: no such file (make sweeps draws it)")
+        record(sweeps.name, "Attenuation of the model in both ranges at every corner", "model", "make sweeps")
 
     layout = args.doc / "aaf_core_layout.png"
     if not layout.is_file():
@@ -301,7 +291,6 @@ def main(argv=None):
     parser.add_argument("--ac-command", help="command that made the --ac folder, if it holds no report.json")
     parser.add_argument("--psrr", type=Path, default=Path("build/signoff/psrr"), help="output folder of make psrr")
     parser.add_argument("--psrr-command", default="make psrr")
-    parser.add_argument("--sweeps", type=Path, default=Path("doc/sweeps"))
     parser.add_argument("--doc", type=Path, default=Path("doc"))
     args = parser.parse_args(argv)
     args.ac = args.ac or args.aaf

@@ -51,13 +51,13 @@ def case(tmp_path):
     (folder / "runs/aaf/spec/thd/slow/thd_windows.txt").write_text("window fast 40e-6 60e-6 1e5\n")
     (folder / "doc").mkdir()
     shutil.copy(Path(__file__).resolve().parent.parent / "doc/aaf_core_layout.png", folder / "doc")
+    shutil.copy(Path(__file__).resolve().parent.parent / "doc/model_sweeps.png", folder / "doc")
     return folder
 
 
 def arguments(folder, *extra):
     return ["--config", str(folder / "signoff/aaf.toml"), "--aaf", str(folder / "runs/aaf"),
-            "--psrr", str(folder / "runs/psrr"), "--sweeps", str(folder / "sweeps"), "--doc", str(folder / "doc"),
-            *extra]
+            "--psrr", str(folder / "runs/psrr"), "--doc", str(folder / "doc"), *extra]
 
 
 @pytest.mark.parametrize("levels", [{2: -40, 3: -60}, {2: -60, 3: -40}, {3: -50, 5: -70}])
@@ -105,8 +105,11 @@ def test_curves_of_the_case():
      "no column gain"),
     (lambda case: (case / "runs/psrr/spec/psrr/slow/psrr_fast.dat").write_text("frequency rejection_db\n1 x\n2 0\n"),
      "not a finite number"),
-    (lambda case: (case / "runs/aaf/spec/model/fast/model_slow.dat").write_text("frequency model_db\n1 0\n2 0\n"),
-     "no column transistors_db"),
+    (lambda case: (case / "runs/aaf/spec/model/fast/transistor_slow.dat").write_text("frequency fast\n1 0\n2 0\n"),
+     "no column slow"),
+    (lambda case: (case / "runs/aaf/spec/model/typ/transistor_fast.dat").write_text("frequency fast\n1 0\n2 0\n"),
+     "frequencies differ"),
+    (lambda case: (case / "doc/model_sweeps.png").unlink(), "make sweeps"),
     (lambda case: (case / "runs/aaf/spec/function/fast/windows.txt").write_text("change power_up 10e-6 30e-6 5e-3\n"),
      "one list of changes"),
     (lambda case: (case / "runs/aaf/spec/thd/slow/thd_windows.txt").write_text(""), "no window lines"),
@@ -127,13 +130,13 @@ def test_plots_of_the_case(case, capsys):
         rows = list(csv.reader(stream))
     assert rows[0] == ["file", "subject", "netlist", "run"]
     made = {row[0]: row[1:] for row in rows[1:]}
-    assert set(made) == {"ac.png", "function.png", "thd.png", "psrr.png", "model.png", "sweep_alias.png",
+    assert set(made) == {"ac.png", "function.png", "thd.png", "psrr.png", "model.png", "model_sweeps.png",
                          "aaf_core_layout.png"}
     assert made["ac.png"][1:] == ["extracted", "signoff sim signoff/aaf.toml ac"]
     assert made["function.png"][2] == "signoff run signoff/aaf.toml"
     assert made["psrr.png"][2] == "make psrr"
     assert made["model.png"][1] == "model and extracted"
-    assert made["sweep_alias.png"][1:] == ["model", "signoff sim signoff/aaf.toml sweep --corner typ"]
+    assert made["model_sweeps.png"][1:] == ["model", "make sweeps"]
     for name in made:
         size = (case / "doc" / name).stat().st_size
         assert 1000 < size < 100_000, f"{name} is {size} bytes"
@@ -143,6 +146,7 @@ def test_plots_of_the_case(case, capsys):
                            "--core-config", str(case / "signoff/aaf_core.toml"),
                            "--aaf", str(case / "runs/aaf"), "--core", str(case / "runs/aaf_core"),
                            "--psrr", str(case / "runs/psrr"), "--sweeps", str(case / "sweeps"),
+                           "--rating", str(case / "runs/rating"),
                            "--pending", str(case / "signoff/pending"), "--cells", str(case / "cells/aaf.spice"),
                            "--doc", str(case / "doc"), "--out", str(case / "doc/datasheet.md")])
     assert code == 0, capsys.readouterr().err

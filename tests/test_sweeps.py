@@ -18,10 +18,11 @@ def test_measure_known_response():
     assert figures["rejection_30fc_db"] == pytest.approx(10 * np.log10(1 + 30.0 ** 4)
                                                          - 10 * np.log10(1 + 0.1 ** 4), abs=1e-3)
     first = FREQUENCY[FREQUENCY >= 20e6][0]
-    assert figures["rejection_min_hz"] == pytest.approx(first, rel=1e-9)
-    assert figures["rejection_min_db"] == pytest.approx(10 * np.log10(1 + (first / 1e6) ** 4)
+    assert figures["rejection_min_hz"] == pytest.approx(20e6, rel=1e-9)
+    assert figures["rejection_min_db"] == pytest.approx(10 * np.log10(1 + 20.0 ** 4)
                                                         - 10 * np.log10(1 + 0.1 ** 4), abs=1e-3)
-    assert figures["attenuation_min_hz"] == pytest.approx(30e6, rel=0.01)
+    assert figures["attenuation_min_hz"] == pytest.approx(30e6, rel=1e-9)
+    assert figures["attenuation_min_db"] == pytest.approx(figures["attenuation_30fc_db"], abs=1e-9)
     assert stop[0][0] == pytest.approx(1e6) and stop[0][-1] == pytest.approx(100e6)
     assert band[0][0] == pytest.approx(first) and band[0][-1] <= 40e6
 
@@ -34,6 +35,15 @@ def test_measure_finds_the_floor(floor_hz, other_hz):
     figures, _, _ = sweeps.measure(FREQUENCY, gain, 1e6)
     assert figures["attenuation_min_db"] == pytest.approx(46, abs=0.01)
     assert figures["attenuation_min_hz"] == pytest.approx(floor_hz, rel=0.01)
+
+
+@pytest.mark.parametrize("grid", [np.logspace(3, 8, 1001), np.logspace(3.0003, 8, 977)])
+def test_least_takes_the_ends_off_the_grid(grid):
+    # a falling attenuation puts the least at the top of the band, wherever the grid points fall
+    gain = -40 + 10 * np.log10(grid / 1e6)
+    worst, where = sweeps._least(grid, gain, 1e5, 20e6, 40e6)
+    assert where == pytest.approx(40e6, rel=1e-9)
+    assert worst == pytest.approx((-40 + 10 * np.log10(0.1)) - (-40 + 10 * np.log10(40.0)), abs=1e-6)
 
 
 def test_main_writes_tables_and_figure(tmp_path, monkeypatch, capsys):

@@ -43,6 +43,10 @@ name = "psrr"
 deck = "benches/psrr.sp"
 
 [[bench]]
+name = "rating"
+deck = "benches/rating.sp"
+
+[[bench]]
 name = "model"
 cell = "aaf_core"
 command = "python3 -m model.bench"

@@ -6,6 +6,8 @@ aaf is a second-order anti-aliasing filter, delivered as a hard IP block on IHP 
 
 Q is set by a capacitor ratio alone. The pin `fast` selects a corner of 1 MHz (high) or 100 kHz (low) by switching a capacitor bank of nine times the base capacitance onto both capacitors. The resistors are never switched. Every transistor is sg13_hv, resistors are rppd and capacitors are cap_cmim.
 
+The IP holds no logic. The receiver of `fast` and the switch drivers are transistors on the rails of the range block, so no logic bench, flow or logic fault is built. The datasheet, with pins, ratings, every figure over the corners and the main curves, is [doc/datasheet.md](doc/datasheet.md).
+
 ## Block diagram
 
 ```
@@ -23,6 +25,50 @@ Q is set by a capacitor ratio alone. The pin `fast` selects a corner of 1 MHz (h
    aaf_core = aaf_ota + aaf_range (switches, keepers, drivers, receiver of fast)
               + aaf_rails (vsw, vlo from one divider on vdd)
 ```
+
+## Results
+
+The figures come from `signoff run signoff/aaf.toml` and `signoff run signoff/aaf_core.toml` on this commit's cells on this machine, with aaf_core drawn and extracted (C only, parallel fingers merged by `make pex`) and the rest of the filter as schematic with its estimated wiring, plate and shield capacitance. Model figures come from the Verilog-A model of the model bench in the same run. Mismatch figures are 30 fixed-seed samples at typ. The crossings are in `doc/notes/crossings.md`. "open" means that the item stands in `signoff/pending`, with its reason. The datasheet gives the same figures with their corners, generated from these runs.
+
+| Row | Limit | typ | Range over the five corners | Netlist | Status |
+|---|---|---|---|---|---|
+| alias rejection, whole filter (function) | at least 35 dB | 49.22 dB | 45.72 (fast_hot) to 51.89 dB | extracted | met |
+| -3 dB corner, fast range | 0.55 to 1.45 MHz | 996.0 kHz | 814.8 kHz (slow_hot) to 1.2265 MHz (fast_cold) | extracted | met |
+| -3 dB corner, slow range | 55 to 145 kHz | 100.11 kHz | 81.31 kHz (slow_hot) to 124.30 kHz (fast_cold) | extracted | met |
+| peaking, fast range | at most 0.5 dB | 0.053 dB | 0.070 dB (fast_hot) | extracted | met |
+| peaking, slow range | at most 0.5 dB | 0.0001 dB | 0.0002 dB (fast_hot) | extracted | met |
+| peaking under mismatch, fast and slow | at most 0.5 dB | 0.054 dB, 0.0002 dB | | extracted | met |
+| attenuation at 30 MHz, fast range | at least 35 dB | 49.27 dB | 45.72 dB (fast_hot) | extracted | met |
+| attenuation at 3 MHz, slow range | at least 35 dB | 58.71 dB | 55.36 dB (fast_hot) | extracted | met |
+| range ratio | 9.7 to 10.3 | 9.949 | 9.866 (fast_hot) to 10.024 (slow_cold) | extracted | met |
+| range ratio under mismatch | 9.7 to 10.3 | 9.945 to 9.954 | | extracted | met |
+| THD, fast range, 1 Vpp at 100 kHz | at most -60 dBc | | -78.8 dBc (slow_hot), -82.2 dBc (slow_cold) | extracted | met |
+| THD, slow range, 1 Vpp at 10 kHz | at most -60 dBc | | -88.0 dBc (slow_hot), -105.1 dBc (slow_cold) | extracted | met |
+| phase margin, follower into the load | at least 55 deg | 82.4 deg | 75.0 deg (fast_hot) | extracted | met |
+| phase margin of aaf_core alone (`signoff/aaf_core.toml`) | at least 55 deg | 82.3 deg | 74.8 (fast_hot) to 86.8 deg | extracted (Magic's netlist) | met |
+| supply current, load included | at most 1.6 mA | 0.805 mA | | extracted | met |
+| model corner against the transistors, fast range | at most 5% | 0.145% | 0.199% (fast_hot) | model against extracted | met |
+| model corner against the transistors, slow range | at most 5% | 0.010% | 0.011% (fast_cold) | model against extracted | met |
+| output noise, 1 kHz to 1 MHz (stretch, from .noise) | at most 60 uV | 38.7 uV | 47.7 uV (slow_hot) | extracted | met |
+| output offset, mean and 3 sigma (stretch, untrimmed) | within 10 mV | -5.8 to +5.2 mV | | extracted | met |
+| plate_min_v (project row) | at least -0.3 V, and -0.1 V with the input step | -0.025 V | -0.038 V (slow_hot) | extracted | met |
+| gate_max_v, function (project row) | at most 3.3 V | 2.973 V | 3.243 V (fast_cold), 3.243 V (slow_cold at 3.6 V) | extracted | met |
+| gate_max_v, ibias 10 us late (project row) | at most 3.3 V | 2.971 V | 3.241 V (fast_cold), 3.242 V (slow_cold at 3.6 V) | extracted | met |
+| operating point against power-up (project row) | within 1 mV | 0.2 uV | 0.5 uV, 0.36 mV at typ under mismatch | extracted | met at every corner and sample at typ; 6 of 190 op runs at the cold corners under mismatch fall back, open |
+| overload at 3.6 V, lowest bank plate (project row) | at least -0.3 V | | -0.285 V (slow_cold) to -0.114 V (fast_hot) | extracted | met |
+| overload at 3.6 V, largest gate-oxide voltage (project row) | at most 3.6 V | | 3.320 V (fast_cold) to 3.396 V (fast_hot) | extracted | met |
+
+The verdicts of that run were SIGNOFF PASS for both configurations. The items of `signoff/pending` are not rows of signoff run, and they stay open: the operating point under mismatch at the cold corners, the CPU time of the function bench, a layout fault that LVS lets through, and the input at the edges of its rating (`doc/notes/input-rating.md`).
+
+The DC operating point of the whole filter converges without ngspice's transient fallback at the five corners and at every sample at typ. At slow_cold and fast_cold under mismatch it still falls back in some samples (`doc/notes/rails-operating-point.md`), so the mismatch rows of the op bench hold typ only and the count stands open in `signoff/pending`. A fallback in the fast range agrees with its power-up transient within 1 uV, while one in the slow range lands 32 to 36 mV off, because the transient op stops before the C2 bank has settled.
+
+aaf_core measures 86,938 um2 (signoff's figure, `signoff run signoff/aaf_core.toml`), which passes DRC with zero errors and matches LVS. With the capacitors and resistors of aaf counted by their drawn w and l, the whole filter is about 166,500 um2, an estimate that leaves out spacing and wiring.
+
+Supply rejection (`make psrr`, no row) is 71.4 dB at 10 kHz, 30.9 dB at 1 MHz and 13.8 dB at 10 MHz at typ in the fast range, and its worst up to 100 MHz is 6.9 to 8.2 dB over the corners and both ranges, near 35 to 56 MHz (`doc/notes/supply-rejection.md`).
+
+## CPU time
+
+`.ci/run` on a clean clone took 8.7 minutes of wall time and 53 minutes of CPU on 8 cores (user and system time of the whole script). The spec check of `signoff/aaf.toml` took 471 s of wall time, and `signoff/aaf_core.toml` with its fault about 45 s. Most of the CPU goes into the seven function runs, each about 3.5 minutes of CPU on the extracted core against a budget of 120 s, which stays open in `signoff/pending` (`doc/notes/function-bench-time.md`). One op run takes about 45 s at slow_cold and one ac run about 8 s. The block benches range, rails and ota have no rows, so `signoff run` does not run them; each takes under 0.5 s of CPU per corner. The function bench's time-out is 25 minutes.
 
 ## Ports
 
@@ -79,14 +125,22 @@ Each bench is a plain ngspice deck in `benches/` that instantiates the filter as
 | range | aaf_range on aaf_rails alone, 1 uA into each floating plate while the signal sweeps 0.5 to 1.7 V, in each range | tg_max_ohm, c2_switch_max_ohm, c1_keeper_max_ohm, c2_keeper_max_ohm |
 | rails | aaf_rails alone: operating point at the corner supply, vdd swept from 0 to 3.6 V, temperature swept from -40 to 125 C | vsw_v, vlo_v, vsw_ratio, vlo_ratio, vsw_deviation_ppm, vlo_deviation_ppm, idd_ua, vsw_vdd_spread_ppm, vlo_vdd_spread_ppm, vsw_temp_spread_ppm, vlo_temp_spread_ppm, vsw_3v6_v, idd_3v6_ua, idd_cold_ua, idd_hot_ua |
 | ota | aaf_ota alone into the load and the shield: follower at DC, open loop through a DC servo, follower with a test current into out | offset_mv, idd_ua, dc_gain_db, pole_hz, unity_hz, unity_deg, phase_margin_deg, zout_100k_ohm, zout_1m_ohm, zout_10m_ohm, zout_30m_ohm |
+| overload | at 3.6 V, the input held at each rail and stepping rail to rail across both range changes, then back into the normal range | plate_min_v, gate_max_v (every device of aaf_core), recovery_us (longest to 5 mV) |
+| psrr | AC on vdd with the input held at 1.1 V, both ranges (`make psrr`, no row) | psrr_fast_10k_db, psrr_fast_100k_db, psrr_fast_1m_db, psrr_fast_10m_db, psrr_fast_worst_db and the same for slow |
+| rating | the input at vdd + 0.3 V through a power-up with ibias late, a power-down and vdd off, then at vss - 0.3 V through a second power-up, at 3.6 V (`make rating`, no row) | gate_max_v, plate_min_v |
+| model | command bench (`python3 -m aafmeas.model`): aaf_core in the stability configuration, the passives of `cells/aaf.spice` at the corner, the node capacitance at X and Y and the switch resistance from runs of aaf_core, then the Verilog-A model and the transistor filter's AC response | fc_error_fast_pct, fc_error_slow_pct, the corners of both, the fitted parameters |
 
 The block benches range, rails and ota drive one block alone, and since signoff/aaf.toml lists only aaf_core as a cell, they run on the schematics of those blocks. Their figures have no rows and are recorded for the model in `doc/notes/block-figures.md`. Each takes under 0.5 s of CPU per corner (rails 0.16 to 0.17 s, ota 0.31 to 0.45 s, range 0.23 to 0.41 s, at the five corners and both crossings).
 
-The tone amplitudes, THD and the largest gate-oxide voltage are measured by the Python package `aafmeas`, which the function and thd benches call after ngspice. Its pytest tests check each measurement against signals with known answers.
+The tone amplitudes, THD, settling, recovery and the largest gate-oxide voltage are measured by the Python package `aafmeas`, which the function, thd, powerup, overload and rating benches call after ngspice, and the model bench's fits are in it too. Its pytest tests check each measurement against signals with known answers. The ac bench also writes the curves of both ranges (ac_fast.dat, ac_slow.dat) for the datasheet's plot.
 
-The project rows in `signoff/aaf.toml` hold plate_min_v at or above -0.3 V and, with the input step at the change to fast, at or above -0.1 V, gate_max_v of the function and powerup benches at or below 3.3 V at every corner and at 3.6 V with slow transistors and high-resistance passives, and the operating point within 1 mV of the power-up transient at every corner and at 30 mismatch samples at typ, slow_cold and fast_cold.
+The project rows in `signoff/aaf.toml` hold plate_min_v at or above -0.3 V and, with the input step at the change to fast, at or above -0.1 V, gate_max_v of the function and powerup benches at or below 3.3 V at every corner and at 3.6 V with slow transistors and high-resistance passives, the operating point within 1 mV of the power-up transient at every corner and at 30 mismatch samples at typ, and, in the overload bench at 3.6 V with slow and fast transistors, the bank plates at or above -0.3 V and the gate oxide at or below the supply's 3.6 V.
 
 `make op-count` runs every bench that starts from a DC operating point at every corner and sample, and counts the runs in which ngspice reached it only through its transient fallback.
+
+## Model
+
+`model/aaf.va` is one Verilog-A module of the whole filter, compiled by OpenVAF (`make model`, into `build/model/aaf.osdi`, never committed). It holds R1 and R2, C1 and C2 with their trims, both banks with the switch resistance in series in the slow range and the keepers across them in the fast range, the node capacitance at X and Y of each range, and the amplifier as its DC gain, a dominant pole, the zero of the nulling resistors and a second pole, with an output resistance that falls from its DC value to its high-frequency value. The model bench fits these at each corner to runs of aaf_core and of the kit's devices, and compares the model's -3 dB corners with those of the transistor filter (`doc/notes/model.md`). Without the node capacitance and the switch resistance the model misses the fast corner by 6.8 to 8.6% (`make model-dr5`, `doc/notes/model-dr5.md`). The long sweeps run on the model (`make sweeps`, `doc/notes/model-sweeps.md`, CSV files in `doc/sweeps/`).
 
 ## Layout
 
@@ -94,54 +148,25 @@ The project rows in `signoff/aaf.toml` hold plate_min_v at or above -0.3 V and, 
 
 The planted layout fault of `signoff/aaf_core.toml` (`tests/faults/nulling_resistor_width.patch`) draws both nulling resistors of aaf_comp 0.5 um wide instead of 1 um. On the extracted core the phase margin then falls to 47.2 deg at slow_cold and 51.4 deg at fast_cold, against at least 55 deg, so core_phase_margin fails. LVS reports the two widths as well, but the fault run judges only the stability row. No slip of realistic size was found that LVS lets through and a short bench catches (`doc/notes/layout-fault.md`), and that item stays open.
 
+`signoff/aaf.toml` carries two planted circuit faults, each a patch of `cells/aaf.spice` applied to a copy: a C2 bank short of four units (`tests/faults/c2_bank_short.patch`), which the model reads as well, so its slow corner moves with the transistors', and the trim capacitor of C2 wired to X (`tests/faults/c2_trim_on_x.patch`). Both take the range ratio out of its window (8.98 and 10.83 at the worst corner of a two-corner trial run) and are caught by the ratio row.
+
 ![aaf_core](doc/aaf_core_layout.png)
 
 The input pair is common-centroid with dummies, the mirror load interleaved, the output stage with its replica fingers and the bias mirrors in matched arrays, and the divider of the rails one array of 30 unit segments with a dummy at each end. Every NMOS and PMOS group sits in its own tap ring on one substrate ground.
 
-## Results
-
-The figures come from `.ci/run` on a clean clone of this commit's cells on this machine (`signoff run signoff/aaf.toml` and `signoff run signoff/aaf_core.toml`), with aaf_core drawn and extracted (C only, parallel fingers merged by `make pex`) and the rest of the filter as schematic with its estimated wiring, plate and shield capacitance. The crossings are in `doc/notes/crossings.md`. Mismatch figures are 30 fixed-seed samples at typ. "open" means that the row stands in `signoff/pending`, with its reason.
-
-| Row | Limit | typ | Range over the five corners | Netlist | Status |
-|---|---|---|---|---|---|
-| alias rejection, whole filter (function) | at least 35 dB | 49.26 dB | 45.72 (fast_hot) to 51.95 dB | extracted | met |
-| -3 dB corner, fast range | 0.55 to 1.45 MHz | 996.0 kHz | 814.8 kHz (slow_hot) to 1.2265 MHz (fast_cold) | extracted | met |
-| -3 dB corner, slow range | 55 to 145 kHz | 100.11 kHz | 81.31 kHz (slow_hot) to 124.30 kHz (fast_cold) | extracted | met |
-| peaking, fast range | at most 0.5 dB | 0.053 dB | 0.070 dB (fast_hot) | extracted | met |
-| peaking, slow range | at most 0.5 dB | 0.0001 dB | 0.0002 dB (fast_hot) | extracted | met |
-| peaking under mismatch, fast and slow | at most 0.5 dB | 0.054 dB, 0.0002 dB | | extracted | met |
-| attenuation at 30 MHz, fast range | at least 35 dB | 49.27 dB | 45.72 dB (fast_hot) | extracted | met |
-| attenuation at 3 MHz, slow range | at least 35 dB | 58.71 dB | 55.36 dB (fast_hot) | extracted | met |
-| range ratio | 9.7 to 10.3 | 9.949 | 9.866 (fast_hot) to 10.024 (slow_cold) | extracted | met |
-| range ratio under mismatch | 9.7 to 10.3 | 9.945 to 9.954 | | extracted | met |
-| THD, fast range, 1 Vpp at 100 kHz | at most -60 dBc | | -78.8 dBc (slow_hot), -82.2 dBc (slow_cold) | extracted | met |
-| THD, slow range, 1 Vpp at 10 kHz | at most -60 dBc | | -88.0 dBc (slow_hot), -105.1 dBc (slow_cold) | extracted | met |
-| phase margin, follower into the load | at least 55 deg | 82.4 deg | 75.0 deg (fast_hot) | extracted | met |
-| phase margin of aaf_core alone (`signoff/aaf_core.toml`) | at least 55 deg | | 74.8 (fast_hot) to 86.8 deg | extracted (Magic's netlist) | met |
-| supply current, load included | at most 1.6 mA | 0.805 mA | | extracted | met |
-| output noise, 1 kHz to 1 MHz (stretch) | at most 60 uV | 38.7 uV | 47.7 uV (slow_hot) | extracted | met |
-| output offset, mean and 3 sigma (stretch) | within 10 mV | -5.8 to +5.2 mV | | extracted | met |
-| model corner against transistors | within 5% | | | | open, no model yet |
-| plate_min_v (project row) | at least -0.3 V, and -0.1 V with the input step | -0.025 V | -0.038 V (slow_hot) | extracted | met |
-| gate_max_v, function (project row) | at most 3.3 V | 2.973 V | 3.243 V (fast_cold), 3.243 V (slow_cold at 3.6 V) | extracted | met |
-| gate_max_v, ibias 10 us late (project row) | at most 3.3 V | 2.971 V | 3.241 V (fast_cold), 3.242 V (slow_cold at 3.6 V) | extracted | met |
-| operating point against power-up (project row) | within 1 mV | 0.2 uV | 0.5 uV, 0.36 mV at typ under mismatch | extracted | met at every corner and sample at typ; 6 of 190 op runs at the cold corners under mismatch fall back, open |
-
-The DC operating point of the whole filter converges without ngspice's transient fallback at the five corners and at every sample at typ. At slow_cold and fast_cold under mismatch it still falls back in some samples (`doc/notes/rails-operating-point.md`), so the mismatch rows of the op bench hold typ only and the count stands open in `signoff/pending`. A fallback in the fast range agrees with its power-up transient within 1 uV, while one in the slow range lands 32 to 36 mV off, because the transient op stops before the C2 bank has settled.
-
-aaf_core measures 86,938 um2 (signoff's figure, `signoff run signoff/aaf_core.toml`), which passes DRC with zero errors and matches LVS.
-
-### CPU time
-
-`.ci/run` on a clean clone took 8.7 minutes of wall time and 53 minutes of CPU on 8 cores (user and system time of the whole script). The spec check of `signoff/aaf.toml` took 471 s of wall time, and `signoff/aaf_core.toml` with its fault about 45 s. Most of the CPU goes into the seven function runs, each about 3.5 minutes of CPU on the extracted core against a budget of 120 s, which stays open in `signoff/pending` (`doc/notes/function-bench-time.md`). One op run takes about 45 s at slow_cold and one ac run about 8 s. The block benches range, rails and ota have no rows, so `signoff run` does not run them; each takes under 0.5 s of CPU per corner. The function bench's time-out is 25 minutes.
-
 ## Use
 
     make             # every bench at the typical corner, printing its figures
-    make test        # the CI check: pytest, then signoff run on signoff/aaf.toml and signoff/aaf_core.toml
+    make test        # the CI check: pytest, signoff run on signoff/aaf.toml and signoff/aaf_core.toml, make psrr and make rating
     make layout      # build/layout/aaf_core.gds
     make pex         # the extracted core with its parallel fingers merged, build/pex/aaf_core.spice
     make bench-NAME  # one bench alone under plain ngspice at typ
     make op-count    # operating points reached only through the transient fallback
+    make model       # build/model/aaf.osdi from model/aaf.va with OpenVAF
+    make psrr        # supply rejection at the five corners, build/signoff/psrr (part of make test)
+    make rating      # the input at the edges of its rating at 3.6 V, build/signoff/rating (part of make test)
+    make model-dr5   # the model without node capacitance and switch resistance, outside CI
+    make sweeps      # long sweeps on the model at every corner, doc/sweeps and doc/model_sweeps.png, outside CI
+    make datasheet   # doc/datasheet.md and its plots from the runs of make test
 
-The project needs `signoff`, the sign-off command installed on the design machines, with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` runs every bench at the five corners and the mismatch samples, and holds each figure to the limits. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. `.ci/run` installs what the checks need, runs `make test` and prints the pending list.
+The project needs `signoff`, the sign-off command installed on the design machines, with ngspice, OpenVAF and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` runs every bench at the five corners and the mismatch samples, and holds each figure to the limits. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. `.ci/run` installs what the checks need, runs `make test` and prints the pending list.

@@ -4,7 +4,7 @@
 
 Command: `make sweeps` (`signoff sim signoff/aaf.toml model --corner typ,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 -j 2 --out build/signoff/model_sweeps`, then `python3 -m aafmeas.sweeps --runs build/signoff/model_sweeps/spec/model --corners typ slow_cold slow_hot fast_cold fast_hot`), on the extracted core with its fingers merged.
 
-The attenuation is taken against the gain at 1 kHz, from the nominal corner fc (1 MHz or 100 kHz) to 100 fc. The alias rejection is the gain at fc/10 over the gain of a tone between 20 fc and 40 fc, the window of the function bench widened on both sides. The files are generated:
+The attenuation is taken against the gain at 1 kHz, from the nominal corner fc (1 MHz or 100 kHz) to 100 fc. The alias rejection is the gain at fc/10 over the gain of a tone between 20 fc and 40 fc, the window of the function bench widened on both sides. The ends of each span are interpolated, since they seldom fall on the grid. The files are generated:
 
 | File | Contents |
 |---|---|
@@ -21,12 +21,12 @@ The grey band is the alias band from 20 fc to 40 fc and the dashed line the 35 d
 
 | Figure (dB) | typ | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| fast range, attenuation at 30 fc | 49.91 | 52.57 | 48.15 | 51.07 | 46.32 |
+| fast range, attenuation at 30 fc | 49.91 | 52.57 | 48.15 | 51.06 | 46.32 |
 | fast range, least attenuation from 30 fc to 100 fc | 49.13 (45.7 MHz) | 51.10 (55.0 MHz) | 48.07 (34.3 MHz) | 49.51 (55.6 MHz) | 46.23 (34.3 MHz) |
-| fast range, least rejection from 20 fc to 40 fc | 49.23 | 51.60 | 48.09 | 50.09 | 46.23 |
+| fast range, least rejection from 20 fc to 40 fc | 49.22 | 51.58 | 48.09 | 49.99 | 46.23 |
 | slow range, attenuation at 30 fc | 58.86 | 61.98 | 59.81 | 55.49 | 55.51 |
-| slow range, least attenuation from 30 fc to 100 fc | 54.77 (10 MHz) | 57.17 (10 MHz) | 51.54 (10 MHz) | 55.49 (3.0 MHz) | 51.25 (10 MHz) |
-| slow range, least rejection from 20 fc to 40 fc | 52.43 | 55.59 | 56.04 | 48.58 | 49.14 |
+| slow range, least attenuation from 30 fc to 100 fc | 54.77 (10.0 MHz) | 57.17 (10.0 MHz) | 51.54 (10.0 MHz) | 55.49 (3.0 MHz) | 51.25 (10.0 MHz) |
+| slow range, least rejection from 20 fc to 40 fc | 52.27 | 55.43 | 55.89 | 48.41 | 48.98 |
 
 No figure falls below the 35 dB of the specification, which it sets at 30 fc. The least rejection lies at the edge of the band (near 20 fc in the slow range, at 34 to 40 MHz in the fast range), and in the fast range the attenuation flattens above about 20 fc, where the input reaches the output through R1 and the amplifier's output impedance. The slow range reaches the same floor towards 100 fc, and its attenuation falls again above about 40 fc.
 
