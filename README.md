@@ -68,7 +68,7 @@ Supply rejection (`make psrr`, no row) is 71.4 dB at 10 kHz, 30.9 dB at 1 MHz an
 
 ## CPU time
 
-`.ci/run` on a clean clone took 8.7 minutes of wall time and 53 minutes of CPU on 8 cores (user and system time of the whole script). The spec check of `signoff/aaf.toml` took 471 s of wall time, and `signoff/aaf_core.toml` with its fault about 45 s. Most of the CPU goes into the seven function runs, each about 3.5 minutes of CPU on the extracted core against a budget of 120 s, which stays open in `signoff/pending` (`doc/notes/function-bench-time.md`). One op run takes about 45 s at slow_cold and one ac run about 8 s. The block benches range, rails and ota have no rows, so `signoff run` does not run them; each takes under 0.5 s of CPU per corner. The function bench's time-out is 25 minutes.
+`.ci/run` on a clean clone of commit 4d715f6 took 6.0 minutes of wall time and 33 minutes of CPU on 8 cores (user and system time of the whole script), with both configurations at SIGNOFF PASS. The spec check of `signoff/aaf.toml` took 245 s of wall time and its two circuit faults 13 s, and `signoff/aaf_core.toml` with its layout fault about 45 s. Most of the CPU goes into the seven function runs, each 102 s of CPU at typ and up to 171 s at fast_cold on the extracted core, against a budget of 120 s, which stays open in `signoff/pending` (`doc/notes/function-bench-time.md`). An overload run takes 15 to 38 s, a model run 7 to 14 s, a psrr run under 3 s and a rating run about 16 s. One op run takes about 45 s at slow_cold and one ac run about 8 s. The block benches range, rails and ota have no rows, so `signoff run` does not run them; each takes under 0.5 s of CPU per corner. The function bench's time-out is 25 minutes.
 
 ## Ports
 

@@ -43,7 +43,7 @@ The figures below are taken at these corners, with 10 ns edges on `fast` through
 | Parameter | Rating | Basis |
 |---|---|---|
 | Supply vdd | vss to 3.6 V | Highest supply of the corners. At 3.6 V the largest gate-oxide voltage in aaf_core is 3.243 V (slow_cold, vdd = 3.6 V, rows gate_max, gate_max_slow_3v6, gate_max_late_bias, gate_max_late_bias_slow_3v6, `signoff run signoff/aaf.toml`), against the 3.3 V rating of sg13_hv gate oxide. A higher supply was not characterised. |
-| Input in | vss - 0.3 V to vdd + 0.3 V, also while vdd is off or ramping | A power-up with the input already at 1.1 V is run by the powerup and function benches (`signoff run signoff/aaf.toml`). With the input held at each rail and stepping rail to rail across both range changes at 3.6 V, the lowest bank plate is -0.2850 V (slow_cold, vdd = 3.6 V) and the largest gate-oxide voltage 3.396 V (fast_hot, vdd = 3.6 V), rows overload_plate_min and overload_gate_max, `signoff run signoff/aaf.toml`. With the input at vdd + 0.3 V through a power-up in which ibias arrives 10 us late, a power-down and vdd off, then at vss - 0.3 V with vdd off and through a second power-up, the largest gate-oxide voltage is 3.621 V (slow_hot, vdd = 3.6 V) and the lowest bank plate -0.5348 V (typ, vdd = 3.6 V), from `make rating`. This stands open: with the input at the edges of its rating (vdd + 0.3 V with ibias 10 us late, vss - 0.3 V through a second power-up, make rating at 3.6 V) the C1 keeper's PMOS sees 3.621 V gate to source at slow_hot, over the supply's 3.6 V, and c1s reaches -0.535 V at typ, below the -0.3 V of the overload rows (doc/notes/input-rating.md). |
+| Input in | vss - 0.3 V to vdd + 0.3 V, also while vdd is off or ramping | A power-up with the input already at 1.1 V is run by the powerup and function benches (`signoff run signoff/aaf.toml`). With the input held at each rail and stepping rail to rail across both range changes at 3.6 V, the lowest bank plate is -0.2850 V (slow_cold, vdd = 3.6 V) and the largest gate-oxide voltage 3.396 V (fast_hot, vdd = 3.6 V), rows overload_plate_min and overload_gate_max, `signoff run signoff/aaf.toml`. With the input at vdd + 0.3 V through a power-up in which ibias arrives 10 us late, a power-down and vdd off, then at vss - 0.3 V with vdd off and through a second power-up, the largest gate-oxide voltage is 3.621 V (slow_hot, vdd = 3.6 V) and the lowest bank plate -0.5348 V (typ, vdd = 3.6 V), from `make rating`. This stands open: with the input at the edges of its rating (vdd + 0.3 V with ibias 10 us late, vss - 0.3 V through a second power-up, make rating at 3.6 V) the C1 keeper's PMOS sees 3.621 V gate to source at slow_hot, over the supply's 3.6 V, and c1s reaches -0.535 V at typ, below the -0.3 V of the overload rows; three recorded changes on the schematic (no PMOS keeper, an input rating of vdd + 0.25 V, the keeper PMOS's well on c1s) left the schematic at 3.604 V at best (doc/notes/input-rating.md). |
 | Range pin fast | vss to vdd | The function bench drives `fast` between vss and vdd through 1 kOhm with 10 ns edges, and the powerup bench lets it rise with vdd, with the gate-oxide rows above met at every corner. `fast` beyond the supply, or high while vdd is off, was not characterised. |
 | Bias ibias | 10 uA into the pin, before or after vdd | ibias arriving 10 us after vdd gives a largest gate-oxide voltage of 3.241 V (fast_cold, row gate_max_late_bias, `signoff run signoff/aaf.toml`). Each NMOS leg of the bias is cascoded from 0.9 of vdd, so the filter may be powered with ibias absent. Other currents and any voltage forced on the pin were not characterised. |
 | Output out | 10 kOhm in parallel with 20 pF, or lighter | A shorted or heavier load was not characterised. |
