@@ -154,15 +154,22 @@ def parse_where(text, corners):
     return corner, at, sample, statistic, count
 
 
+def read_csv(path, header, hint=""):
+    """Lines of a CSV file whose first line must be exactly the header given."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file{hint}")
+    with open(path, newline="") as stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0] != header:
+        raise ValueError(f"{path}: the header is not {','.join(header)}")
+    return lines
+
+
 def read_values(path, corners):
     """Values of spec/values.csv as {row: [Value]}, in the file's order."""
     path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such file")
-    with open(path, newline="") as stream:
-        lines = list(csv.reader(stream))
-    if not lines or lines[0] != COLUMNS:
-        raise ValueError(f"{path}: the header is not {','.join(COLUMNS)}")
+    lines = read_csv(path, COLUMNS)
     if len(lines) < 2:
         raise ValueError(f"{path}: no values")
 

@@ -2,7 +2,6 @@
 """Datasheet of the aaf filter, written from signoff's runs of signoff/aaf.toml and signoff/aaf_core.toml."""
 
 import argparse
-import csv
 import fnmatch
 import re
 import sys
@@ -287,12 +286,7 @@ def read_inputs(args):
 def read_plots(doc):
     """The plots that scripts/plots.py made, as {file: (subject, netlist, run)}, each checked to exist."""
     path = Path(doc) / "plots.csv"
-    if not path.is_file():
-        raise ValueError(f"{path}: no such file (make plots writes it)")
-    with open(path, newline="") as stream:
-        lines = list(csv.reader(stream))
-    if not lines or lines[0] != PLOT_COLUMNS:
-        raise ValueError(f"{path}: the header is not {','.join(PLOT_COLUMNS)}")
+    lines = results.read_csv(path, PLOT_COLUMNS, " (make plots writes it)")
     plots = {}
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(PLOT_COLUMNS) or not all(fields):

@@ -34,28 +34,24 @@ def corner_folders(run, bench, corners):
     return {corner: folders[corner] for corner in corners}
 
 
-def ac_curves(run, corners):
-    """{corner: {range: (frequency, gain dB)}} from ac_fast.dat and ac_slow.dat of the ac runs."""
+def range_curves(run, bench, corners, column):
+    """{corner: {range: (frequency, column)}} from BENCH_fast.dat and BENCH_slow.dat of a bench's runs."""
     curves = {}
-    for corner, folder in corner_folders(run, "ac", corners).items():
+    for corner, folder in corner_folders(run, bench, corners).items():
         curves[corner] = {}
         for band in RANGES:
-            path = folder / f"ac_{band}.dat"
+            path = folder / f"{bench}_{band}.dat"
             data = results.read_sweep(path)
-            curves[corner][band] = (data["frequency"], results.column(data, "gain", path))
+            curves[corner][band] = (data["frequency"], results.column(data, column, path))
     return curves
+
+
+def ac_curves(run, corners):
+    return range_curves(run, "ac", corners, "gain")
 
 
 def psrr_curves(run, corners):
-    """{corner: {range: (frequency, rejection dB)}} from psrr_fast.dat and psrr_slow.dat of the psrr runs."""
-    curves = {}
-    for corner, folder in corner_folders(run, "psrr", corners).items():
-        curves[corner] = {}
-        for band in RANGES:
-            path = folder / f"psrr_{band}.dat"
-            data = results.read_sweep(path)
-            curves[corner][band] = (data["frequency"], results.column(data, "rejection_db", path))
-    return curves
+    return range_curves(run, "psrr", corners, "rejection_db")
 
 
 def model_curves(run, corners):
