@@ -148,7 +148,7 @@ The project rows in `signoff/aaf.toml` hold plate_min_v at or above -0.3 V and, 
 
 The planted layout fault of `signoff/aaf_core.toml` (`tests/faults/nulling_resistor_width.patch`) draws both nulling resistors of aaf_comp 0.5 um wide instead of 1 um. On the extracted core the phase margin then falls to 47.2 deg at slow_cold and 51.4 deg at fast_cold, against at least 55 deg, so core_phase_margin fails. LVS reports the two widths as well, but the fault run judges only the stability row. No slip of realistic size was found that LVS lets through and a short bench catches (`doc/notes/layout-fault.md`), and that item stays open.
 
-`signoff/aaf.toml` carries two planted circuit faults, each a patch of `cells/aaf.spice` applied to a copy: a C2 bank short of four units (`tests/faults/c2_bank_short.patch`), which the model reads as well, so its slow corner moves with the transistors', and the trim capacitor of C2 wired to X (`tests/faults/c2_trim_on_x.patch`). Both take the range ratio out of its window (8.98 and 10.83 at the worst corner of a two-corner trial run) and are caught by the ratio row.
+`signoff/aaf.toml` carries two planted circuit faults, each a patch of `cells/aaf.spice` applied to a copy: a C2 bank short of four units (`tests/faults/c2_bank_short.patch`), which the model reads as well, so its slow corner moves with the transistors', and the trim capacitor of C2 wired to X (`tests/faults/c2_trim_on_x.patch`). Both take the range ratio out of its window, to 8.98 and 10.83 at the worst of typ and slow_cold (`signoff sim signoff/aaf.toml ac --corner typ,slow_cold --samples 0` on a patched copy), and `signoff run` catches both on the ratio row.
 
 ![aaf_core](doc/aaf_core_layout.png)
 

@@ -31,3 +31,8 @@ The grey band is the alias band from 20 fc to 40 fc and the dashed line the 35 d
 No figure falls below the 35 dB of the specification, which it sets at 30 fc. The least rejection lies at the edge of the band (near 20 fc in the slow range, at 34 to 40 MHz in the fast range), and in the fast range the attenuation flattens above about 20 fc, where the input reaches the output through R1 and the amplifier's output impedance. The slow range reaches the same floor towards 100 fc, and its attenuation falls again above about 40 fc.
 
 The model reads the fast range about 0.6 to 0.75 dB more optimistic at 30 fc than the transistors of the same bench run (transistors 49.27, 51.97, 47.40, 50.40 and 45.72 dB at the five corners), because the fitted follower's output impedance is a few percent low at 30 MHz. In the slow range the two agree within 0.3 dB at 30 fc.
+
+## Least figure between grid points
+
+The first sweep tables took the least attenuation and rejection over the grid points alone. 30 fc, 20 fc and 40 fc seldom fall on a grid of 200 points a decade, so at fast_cold in the slow range the least attenuation from 30 fc read 55.61 dB at 3.02 MHz, above the 55.49 dB at 30 fc itself. `aafmeas.sweeps` now adds the interpolated value at both ends of each span before it takes the least, and a pytest case checks that on two grids that miss the ends. The tables above come from `make sweeps` after that fix.
+
