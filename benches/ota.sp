@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 ib 0 ibias 10u
 cib ibias 0 2p  ; pin and outside source
 vcm inp 0 1.1
-xota vdd 0 ibias inp inn out aaf_ota
+xota vdd 0 ibias inp inn out ready aaf_ota
 rload out 0 10k
 cload out 0 20p
 cshield out 0 3.2p

@@ -1,4 +1,4 @@
-.subckt aaf_bias vdd vss ibias tail gp gn biasn biasp
+.subckt aaf_bias vdd vss ibias tail gp gn biasn biasp out ready
 
 * reference
 xm0 ibias ibias vss vss sg13_hv_nmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; the pin, 10 uA
@@ -11,7 +11,8 @@ xm7 biasp_low ibias vss vss sg13_hv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68
 * cascode gates, 0.9 and 0.1 of vdd
 * The amplifier has its own divider. On the rails of the range block the filter's operating point
 * fell back to a transient at slow_cold under mismatch.
-xrc1 vdd cas_n vss rppd w=0.5u l=77u b=0 ; 40 kohm unit, 9 uA at 3.6 V
+xrc1a vdd gp_off vss rppd w=0.5u l=69.3u b=0 ; 0.9 of a unit, gp_off at 0.91 vdd
+xrc1b gp_off cas_n vss rppd w=0.5u l=7.7u b=0 ; 40 kohm unit with xrc1a, 9 uA at 3.6 V
 xrc2 cas_n cas_2 vss rppd w=0.5u l=77u b=0
 xrc3 cas_2 cas_3 vss rppd w=0.5u l=77u b=0
 xrc4 cas_3 cas_4 vss rppd w=0.5u l=77u b=0
@@ -44,5 +45,31 @@ xm12 sink_high pquiet vdd vdd sg13_hv_pmos w=19.5u l=4u ng=2 ad=3.705p as=6.63p 
 xm19 sink cas_p sink_high vdd sg13_hv_pmos w=19.5u l=1u ng=2 ad=3.705p as=6.63p pd=20.26u ps=40.36u ; keeps xm12's drain a threshold above cas_p
 xm13 sink sink vss vss sg13_hv_nmos w=5.5u l=4u ng=1 ad=1.87p as=1.87p pd=11.68u ps=11.68u ; gm/ID 5, 10 uA
 xm6 gn sink vss vss sg13_hv_nmos w=5.5u l=4u ng=1 ad=1.87p as=1.87p pd=11.68u ps=11.68u ; 10 uA
+
+* bias-absent state
+* Without ibias idle rises to cas_n and xmd5 empties the pin, so that no mirror keeps a residual current.
+* idle turns the floating source off, then ready holds gp, biasp and pbias at gp_off, then off pulls gn and
+* out down; ibias returning releases them in the same order, so that nothing pushes gp above gp_off.
+* gn slides down slowly because xc3 couples it to gp, and a fast edge there turned the output pmos on.
+* gp_off is as close to vdd as 3.3 V of gate to drain allows at 3.6 V with out at 0 V, which still lets
+* the output pmos leak about 15 uA at fast_hot, so xmh3 takes that current and out stays low.
+xmd1 idle ibias vss vss sg13_hv_nmos w=20u l=2u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u ; trips at 5% of ibias, so the holds meet little residual bias
+xmd2 idle cas_p cas_n cas_n sg13_hv_pmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; weak pull-up, well on cas_n
+xmd5 ibias idle vss vss sg13_hv_nmos w=0.5u l=40u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; at most 3.6 uA, so 10 uA into the pin always wins
+xmd3 ready idle vss vss sg13_hv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; inverter, long against crowbar current on cas_n
+xmd4 ready idle cas_n cas_n sg13_hv_pmos w=0.5u l=5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; inverter, well on cas_n
+xmd6 off ready vss vss sg13_hv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; inverter, long against crowbar current on cas_n
+xmd7 off ready cas_n cas_n sg13_hv_pmos w=0.5u l=5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; inverter, well on cas_n
+
+* holds
+* the 40 kohm from gp_off limits what the holds draw from the divider while they close, because a larger
+* draw pulled cas_p down and put 3.4 V on xm19
+xrh gp_off hold vss rppd w=0.5u l=77u b=0 ; 40 kohm unit of the divider
+xmh2 gp ready hold hold sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; output pmos off, well on hold
+xmh6 pbias ready hold hold sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; tail off, xm11 within 3.3 V of biasn
+xmh5 biasp ready hold hold sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; floating source pmos off
+xmh1 gn off vss vss sg13_hv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; output nmos off
+xmh4 biasn idle vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; floating source nmos off
+xmh3 out off vss vss sg13_hv_nmos w=4u l=0.6u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 20 uA at under 10 mV
 
 .ends aaf_bias
