@@ -8,11 +8,12 @@ xm5 cascode ibias vss vss sg13_hv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u 
 xm14 quiet_low ibias vss vss sg13_hv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 5 uA
 xm7 biasp_low ibias vss vss sg13_hv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 5 uA
 
-* cascode gates, 0.9 and 0.1 of vdd
+* cascode gates, 0.9 and 0.12 of vdd
 * The amplifier has its own divider. On the rails of the range block the filter's operating point
-* fell back to a transient at slow_cold under mismatch.
-xrc1a vdd gp_off vss rppd w=0.5u l=69.3u b=0 ; 0.9 of a unit, gp_off at 0.91 vdd
-xrc1b gp_off cas_n vss rppd w=0.5u l=7.7u b=0 ; 40 kohm unit with xrc1a, 9 uA at 3.6 V
+* fell back to a transient at slow_cold under mismatch. cas_p sits above 0.1 vdd because xm19's gate
+* to well was 3.24 V at 3.6 V and the bias-absent holds pull the divider for a moment when they close.
+xrc1a vdd gp_off vss rppd w=0.5u l=71u b=0 ; gp_off at 0.91 vdd, for the bias-absent state
+xrc1b gp_off cas_n vss rppd w=0.5u l=6u b=0 ; with xrc1a one 40 kohm unit, 9 uA at 3.6 V
 xrc2 cas_n cas_2 vss rppd w=0.5u l=77u b=0
 xrc3 cas_2 cas_3 vss rppd w=0.5u l=77u b=0
 xrc4 cas_3 cas_4 vss rppd w=0.5u l=77u b=0
@@ -21,7 +22,7 @@ xrc6 cas_5 cas_6 vss rppd w=0.5u l=77u b=0
 xrc7 cas_6 cas_7 vss rppd w=0.5u l=77u b=0
 xrc8 cas_7 cas_8 vss rppd w=0.5u l=77u b=0
 xrc9 cas_8 cas_p vss rppd w=0.5u l=77u b=0
-xrc10 cas_p vss vss rppd w=0.5u l=77u b=0
+xrc10 cas_p vss vss rppd w=0.5u l=96.25u b=0 ; 1.25 units, cas_p at 0.122 vdd
 
 * cascodes
 * Without ibias the pmos diodes above the nmos legs float up to vdd, and the legs' drains would put
@@ -55,11 +56,11 @@ xm6 gn sink vss vss sg13_hv_nmos w=5.5u l=4u ng=1 ad=1.87p as=1.87p pd=11.68u ps
 * the output pmos leak about 15 uA at fast_hot, so xmh3 takes that current and out stays low.
 xmd1 idle ibias vss vss sg13_hv_nmos w=20u l=2u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u ; trips at 5% of ibias, so the holds meet little residual bias
 xmd2 idle cas_p cas_n cas_n sg13_hv_pmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; weak pull-up, well on cas_n
-xmd5 ibias idle vss vss sg13_hv_nmos w=0.5u l=40u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; at most 3.6 uA, so 10 uA into the pin always wins
-xmd3 ready idle vss vss sg13_hv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; inverter, long against crowbar current on cas_n
-xmd4 ready idle cas_n cas_n sg13_hv_pmos w=0.5u l=5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; inverter, well on cas_n
-xmd6 off ready vss vss sg13_hv_nmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; inverter, long against crowbar current on cas_n
-xmd7 off ready cas_n cas_n sg13_hv_pmos w=0.5u l=5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; inverter, well on cas_n
+xmd5 ibias idle vss vss sg13_hv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; at most 7.3 uA (fast_cold), so 10 uA into the pin always wins
+xmd3 ready idle vss vss sg13_hv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; inverter, long against crowbar current on cas_n
+xmd4 ready idle cas_n cas_n sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; inverter, well on cas_n
+xmd6 off ready vss vss sg13_hv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; inverter, long against crowbar current on cas_n
+xmd7 off ready cas_n cas_n sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; inverter, well on cas_n
 
 * holds
 * the 40 kohm from gp_off limits what the holds draw from the divider while they close, because a larger
