@@ -2,5 +2,5 @@
 xbias vdd vss ibias tail gp gn biasn biasp aaf_bias
 xinput inp inn tail gn vss aaf_input
 xoutput vdd vss gn gp out biasn biasp aaf_output
-xcomp out gn gp vss aaf_comp
+xcomp out gn gp vss vdd aaf_comp
 .ends aaf_ota
