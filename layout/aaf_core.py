@@ -67,7 +67,7 @@ def core():
     rect(top, METAL5, column - 0.3, crossing - 0.3, lane + 0.3, crossing + 0.3)
     rect(top, METAL5, lane - 0.3, landing[1], lane + 0.3, crossing + 0.3)
 
-    # out joins the bottom plate of the amplifier's rightmost capacitor
+    # out joins the amplifier's rightmost Metal5
     plate = max((p.bounding_box() for p in amplifier.get_polygons(layer=METAL5[0], datatype=METAL5[1])),
                 key=lambda b: b[1][0])
     (plate_x0, plate_y0), (plate_x1, plate_y1) = plate

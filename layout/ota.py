@@ -406,13 +406,15 @@ def amplifier():
 
     # capacitors and resistors
     x3 = max(p3.box[2], column) + 4.0
-    side3, side1, side2 = 63.25 + 1.2, 47.61 + 1.2, 16.33 + 1.2
+    side3, side1 = 63.25 + 1.2, 47.61 + 1.2
     y1 = side3 + gap
-    caps = [("cmim", 63.25, x3, 0.0), ("cmim", 47.61, x3, y1), ("cmim", 16.33, x3 + side1 + gap, y1 + side1 - side2)]
+    caps = [("cmim", 63.25, x3, 0.0), ("cmim", 47.61, x3, y1)]
     for name, size, x, y in caps:
         cell.add(gdstk.Reference(kit.pcell(name, w=f"{size}u", l=f"{size}u"), (x + 0.6, y + 0.6)))
-    wire(cell, "out", METAL5, x3 + side1 - 0.1, y1 + side1 - 10, x3 + side1 + gap + 0.1, y1 + side1 - 2)
-    resistors = [(x3 + 52.0, side3 + 4.0, 5.5), (x3 + 60.0, side3 + 4.0, 1.0)]
+
+    # out leaves on the rightmost Metal5, where aaf_core lands it
+    wire(cell, "out", METAL5, x3 + side1 - 0.1, y1 + side1 - 10, x3 + side3 + 1.5, y1 + side1 - 2)
+    resistors = [(x3 + 52.0, side3 + 4.0, 5.5)]
     for x, y, length in resistors:
         cell.add(gdstk.Reference(kit.pcell("rppd", w="1u", l=f"{length}u", b=0), (x, y)))
     heads = []
@@ -422,15 +424,10 @@ def amplifier():
         rect(cell, METAL1, x + 0.02, low[3] - 0.1, x + 0.98, y - 0.13)
         rect(cell, METAL1, x + 0.02, y + length + 0.13, x + 0.98, high[1] + 0.1)
         heads.append((low, high))
-    (gn_head, zn_head), (gp_head, zp_head) = heads
+    (gn_head, zn_head), = heads
     kit.via(cell, *gn_head, METAL1, METAL5)
-    wire(cell, "gn", METAL5, gn_head[0], side3 - 0.5, gn_head[2], gn_head[3])
     kit.via(cell, *zn_head, METAL1, TOPMETAL1)
     wire(cell, "zn", TOPMETAL1, x3 + side1 - 2.0, zn_head[1], zn_head[2], zn_head[3])
-    kit.via(cell, *gp_head, METAL1, TOPMETAL1)
-    wire(cell, "gp", TOPMETAL1, gp_head[0], side3 - 2.0, gp_head[2], gp_head[3])
-    kit.via(cell, *zp_head, METAL1, TOPMETAL1)
-    wire(cell, "zp", TOPMETAL1, zp_head[0], zp_head[1], zp_head[2], y1 + side1 - side2 + 2.0)
 
     # cascode gates to the divider
     # the Metal4 runs pass above and below the gn path at y = 8 and clear the pquiet branch
@@ -448,11 +445,19 @@ def amplifier():
     path(cell, "out", [(out_x, out_y), (x3 - 0.5, out_y)], width=2.0)
     tab(cell, "out", x3 - 3.0, out_y - 1, x3 + 0.1, out_y + 1)
 
+    # gn runs up beside the bypass capacitor and between the plates to the nulling resistor
     gn_x, gn_y = xm4_gn[0] + 0.6, 8.0
     connect(cell, "gn", gn_x, [r.gate["gn"] for r in rows_of(n1) if "gn" in r.gate] +
             [xm3_gn, xm4_gn, gn_low, gn_pair] + gn_mirror, low=gn_y - 0.3)
-    path(cell, "gn", [(gn_x, gn_y), (x3 - 0.5, gn_y)], width=0.6)
-    tab(cell, "gn", x3 - 3.0, gn_y - 1, x3 + 0.1, gn_y + 1)
+    gap_y = (side3 + y1) / 2
+    path(cell, "gn", [(gn_x, gn_y), (x3 - 1.5, gn_y), (x3 - 1.5, gap_y), ((gn_head[0] + gn_head[2]) / 2, gap_y)],
+         width=0.6)
+
+    # bypass capacitor's bottom plate from the quiet family's ring
+    ring_x, vdd_y, plate_y = p4.box[2] - 0.4, p4.box[1] + 3.0, side3 - 4.0
+    kit.via(cell, ring_x - 0.3, vdd_y - 0.3, ring_x + 0.3, vdd_y + 0.3, METAL2, METAL3)
+    path(cell, "vdd", [(ring_x, vdd_y), (x3 - 3.2, vdd_y), (x3 - 3.2, plate_y), (x3 - 0.5, plate_y)], width=0.6)
+    tab(cell, "vdd", x3 - 2.4, plate_y - 1, x3 + 0.1, plate_y + 1)
 
     gp_x, gp_y = xm3.xs("gp")[0], 50.0
     connect(cell, "gp", gp_x, [r.gate["gp"] for r in rows_of(p1) if "gp" in r.gate] +
