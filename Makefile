@@ -35,7 +35,7 @@ signoff: pex model
 signoff-core: layout lvs-schematic
 	signoff run signoff/aaf_core.toml
 
-# supply rejection has no row, so signoff run leaves it out; the curves land in build/signoff/psrr/spec/psrr/CORNER
+# supply rejection alone at the five corners; the curves land in build/signoff/psrr/spec/psrr/CORNER
 psrr: pex
 	signoff sim $(CONFIG) psrr --corner typ,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 --out build/signoff/psrr
 
