@@ -1,6 +1,8 @@
 # Planted layout fault
 
-The planted layout fault draws both nulling resistors of aaf_comp 0.5 um wide instead of 1 um (`tests/faults/nulling_resistor_width.patch`), so each has twice its value. On the extracted core core_phase_margin falls from 82.3, 86.8, 84.3, 78.4 and 74.8 deg (typ, slow_cold, slow_hot, fast_cold, fast_hot) to 58.0, 47.2, 69.3, 51.4 and 72.8 deg, and the row fails at slow_cold and fast_cold (`signoff run signoff/aaf_core.toml`, which runs the fault). LVS reports the two widths as well, so the fault is not one that only a bench can catch.
+The planted layout fault draws the nulling resistor of aaf_comp (xr1) 0.5 um wide instead of 1 um (`tests/faults/nulling_resistor_width.patch`), so it has twice its value. With the first cut's compensation, which had a second nulling resistor on a Miller branch to gp, the same slip on both resistors took core_phase_margin from 82.3, 86.8, 84.3, 78.4 and 74.8 deg (typ, slow_cold, slow_hot, fast_cold, fast_hot) to 58.0, 47.2, 69.3, 51.4 and 72.8 deg, and the row failed at slow_cold and fast_cold.
+
+Since the Miller branch to gp was removed for supply rejection (`doc/notes/supply-rejection.md`), the slip no longer hurts the amplifier. The extracted core reads 75.4, 82.7, 75.3, 73.7 and 66.2 deg, and with the fault 73.4, 63.9, 80.4, 66.9 and 75.0 deg, so core_phase_margin still passes and the fault run of `signoff run signoff/aaf_core.toml` fails. A doubled xr1 moves the zero of the Miller branch to about half its frequency, which costs 19 deg at slow_cold and adds phase at the hot corners. The slip of the other direction does fail the row: xr1 drawn 10 um wide (150 Ohm) gives 52.9, 56.3, 53.9, 51.3 and 48.8 deg on the extracted core (`signoff sim signoff/aaf_core.toml stability --corner typ,slow_cold,slow_hot,fast_cold,fast_hot --samples 0` on a copy of layout/ota.py with w="10u"). LVS reports either width.
 
 ## A slip that LVS lets through
 
