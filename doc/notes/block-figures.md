@@ -29,15 +29,15 @@ aaf_ota runs with 10 uA into ibias, the input at 1.1 V and the load of the stabi
 | offset (mV) | -0.19 | -0.30 | +0.04 | -0.38 | -0.04 |
 | supply current (uA) | 751 | 721 | 725 | 789 | 772 |
 | open-loop gain at 1 Hz (dB) | 77.1 | 77.7 | 75.8 | 77.7 | 75.6 |
-| dominant pole (kHz) | 2.94 | 2.82 | 2.51 | 3.62 | 3.25 |
-| unity-gain frequency (MHz) | 24.3 | 29.2 | 17.1 | 32.0 | 19.9 |
-| phase margin (deg) | 85.0 | 89.8 | 86.8 | 81.2 | 77.5 |
-| output impedance at 100 kHz (Ohm) | 0.80 | 0.70 | 1.18 | 0.61 | 1.05 |
-| output impedance at 1 MHz (Ohm) | 5.2 | 4.5 | 8.7 | 3.5 | 6.9 |
-| output impedance at 10 MHz (Ohm) | 49.1 | 40.6 | 76.5 | 33.7 | 67.4 |
-| output impedance at 30 MHz (Ohm) | 95.9 | 76.6 | 131.8 | 73.8 | 133.6 |
+| dominant pole (kHz) | 3.18 | 3.05 | 2.70 | 3.91 | 3.50 |
+| unity-gain frequency (MHz) | 23.0 | 26.8 | 16.3 | 30.4 | 19.2 |
+| phase margin (deg) | 80.6 | 88.2 | 80.0 | 79.3 | 71.3 |
+| output impedance at 100 kHz (Ohm) | 1.22 | 1.07 | 1.99 | 0.84 | 1.58 |
+| output impedance at 1 MHz (Ohm) | 10.4 | 9.1 | 17.9 | 6.7 | 13.5 |
+| output impedance at 10 MHz (Ohm) | 77.1 | 64.5 | 126.9 | 50.6 | 104.7 |
+| output impedance at 30 MHz (Ohm) | 130.5 | 103.6 | 174.5 | 97.4 | 178.4 |
 
-The stability bench runs the same load on the extracted core with the range block attached, and reads a few degrees less phase margin (82.3 deg at typ, 74.8 deg at fast_hot).
+The stability bench runs the same load on the extracted core with the range block attached, and reads a few degrees less phase margin (75.4 deg at typ, 66.2 deg at fast_hot). With gp held to vdd above a few MHz (`doc/notes/supply-rejection.md`) the output PMOS leaves the output there, so the output impedance from 1 to 30 MHz is about 1.3 to 2 times that of the first cut.
 
 ## Range
 

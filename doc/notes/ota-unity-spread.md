@@ -16,3 +16,5 @@ Three changes bring the ratio to 1.79:
 - a 6 pF capacitor across the floating source ties the two output gates together above a few MHz, and most of the Miller capacitance sits on gn.
 
 The unity-gain frequency is now 16.1 MHz at slow_hot and 28.8 MHz at fast_cold. The margin on either side is about 4 to 7 %.
+
+The capacitor across the floating source now goes from gp to vdd and the Miller branch to gp is gone, for supply rejection (`doc/notes/supply-rejection.md`). The unity-gain frequency of the follower on the extracted core is 16.2 MHz at slow_hot and 29.9 MHz at fast_cold (stability bench).
