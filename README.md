@@ -33,22 +33,22 @@ The figures come from `signoff run signoff/aaf.toml` and `signoff run signoff/aa
 | Row | Limit | typ | Range over the five corners | Netlist | Status |
 |---|---|---|---|---|---|
 | alias rejection, whole filter (function) | at least 35 dB | 49.22 dB | 45.72 (fast_hot) to 51.89 dB | extracted | met |
-| -3 dB corner, fast range | 0.55 to 1.45 MHz | 996.0 kHz | 814.8 kHz (slow_hot) to 1.2265 MHz (fast_cold) | extracted | met |
+| -3 dB corner, fast range | 0.55 to 1.45 MHz | 996.8 kHz | 815.5 kHz (slow_hot) to 1.2273 MHz (fast_cold) | extracted | met |
 | -3 dB corner, slow range | 55 to 145 kHz | 100.11 kHz | 81.31 kHz (slow_hot) to 124.30 kHz (fast_cold) | extracted | met |
-| peaking, fast range | at most 0.5 dB | 0.053 dB | 0.070 dB (fast_hot) | extracted | met |
+| peaking, fast range | at most 0.5 dB | 0.049 dB | 0.065 dB (fast_hot) | extracted | met |
 | peaking, slow range | at most 0.5 dB | 0.0001 dB | 0.0002 dB (fast_hot) | extracted | met |
 | peaking under mismatch, fast and slow | at most 0.5 dB | 0.054 dB, 0.0002 dB | | extracted | met |
-| attenuation at 30 MHz, fast range | at least 35 dB | 49.27 dB | 45.72 dB (fast_hot) | extracted | met |
-| attenuation at 3 MHz, slow range | at least 35 dB | 58.71 dB | 55.36 dB (fast_hot) | extracted | met |
-| range ratio | 9.7 to 10.3 | 9.949 | 9.866 (fast_hot) to 10.024 (slow_cold) | extracted | met |
+| attenuation at 30 MHz, fast range | at least 35 dB | 46.25 dB | 43.01 dB (fast_hot) | extracted | met |
+| attenuation at 3 MHz, slow range | at least 35 dB | 57.83 dB | 54.53 dB (fast_hot) | extracted | met |
+| range ratio | 9.7 to 10.3 | 9.957 | 9.873 (fast_cold) to 10.030 (slow_hot) | extracted | met |
 | range ratio under mismatch | 9.7 to 10.3 | 9.945 to 9.954 | | extracted | met |
-| THD, fast range, 1 Vpp at 100 kHz | at most -60 dBc | | -78.8 dBc (slow_hot), -82.2 dBc (slow_cold) | extracted | met |
-| THD, slow range, 1 Vpp at 10 kHz | at most -60 dBc | | -88.0 dBc (slow_hot), -105.1 dBc (slow_cold) | extracted | met |
-| phase margin, follower into the load | at least 55 deg | 82.4 deg | 75.0 deg (fast_hot) | extracted | met |
-| phase margin of aaf_core alone (`signoff/aaf_core.toml`) | at least 55 deg | 82.3 deg | 74.8 (fast_hot) to 86.8 deg | extracted (Magic's netlist) | met |
+| THD, fast range, 1 Vpp at 100 kHz | at most -60 dBc | | -79.0 dBc (slow_hot), -82.5 dBc (slow_cold) | extracted | met |
+| THD, slow range, 1 Vpp at 10 kHz | at most -60 dBc | | -88.0 dBc (slow_hot), -105.4 dBc (slow_cold) | extracted | met |
+| phase margin, follower into the load | at least 55 deg | 75.5 deg | 66.3 deg (fast_hot) | extracted | met |
+| phase margin of aaf_core alone (`signoff/aaf_core.toml`) | at least 55 deg | 75.4 deg | 66.2 (fast_hot) to 82.7 deg | extracted (Magic's netlist) | met |
 | supply current, load included | at most 1.6 mA | 0.805 mA | | extracted | met |
-| model corner against the transistors, fast range | at most 5% | 0.145% | 0.199% (fast_hot) | model against extracted | met |
-| model corner against the transistors, slow range | at most 5% | 0.010% | 0.011% (fast_cold) | model against extracted | met |
+| model corner against the transistors, fast range | at most 5% | 0.183% | 0.275% (fast_cold) | model against extracted | met |
+| model corner against the transistors, slow range | at most 5% | 0.010% | 0.013% (fast_cold) | model against extracted | met |
 | output noise, 1 kHz to 1 MHz (stretch, from .noise) | at most 60 uV | 38.7 uV | 47.7 uV (slow_hot) | extracted | met |
 | output offset, mean and 3 sigma (stretch, untrimmed) | within 10 mV | -5.8 to +5.2 mV | | extracted | met |
 | plate_min_v (project row) | at least -0.3 V, and -0.1 V with the input step | -0.025 V | -0.038 V (slow_hot) | extracted | met |
@@ -57,14 +57,17 @@ The figures come from `signoff run signoff/aaf.toml` and `signoff run signoff/aa
 | operating point against power-up (project row) | within 1 mV | 0.2 uV | 0.5 uV, 0.36 mV at typ under mismatch | extracted | met at every corner and sample at typ; 6 of 190 op runs at the cold corners under mismatch fall back, open |
 | overload at 3.6 V, lowest bank plate (project row) | at least -0.3 V | | -0.285 V (slow_cold) to -0.114 V (fast_hot) | extracted | met |
 | overload at 3.6 V, largest gate-oxide voltage (project row) | at most 3.6 V | | 3.320 V (fast_cold) to 3.396 V (fast_hot) | extracted | met |
+| supply rejection at 1 MHz, fast range (project row) | at least 40 dB | 35.6 dB | 34.9 dB (fast_hot) to 36.7 dB | extracted | missed, set by the rails through the range block |
+| supply rejection at 1 MHz, slow range (project row) | at least 40 dB | 55.3 dB | 53.6 dB (fast_hot) | extracted | met |
+| lowest supply rejection up to 100 MHz, fast and slow (project rows) | at least 20 dB | 33.3 dB, 33.5 dB | 30.9 dB, 30.6 dB (slow_cold) | extracted | met |
 
-The verdicts of that run were SIGNOFF PASS for both configurations. The items of `signoff/pending` are not rows of signoff run, and they stay open: the operating point under mismatch at the cold corners, the CPU time of the function bench, a layout fault that LVS lets through, and the input at the edges of its rating (`doc/notes/input-rating.md`).
+The supply rejection row at 1 MHz in the fast range is missed, and the fault check of `signoff/aaf_core.toml` fails because the planted layout fault is no longer caught, so neither configuration passes as it stands. The items of `signoff/pending` are not rows of signoff run, and they stay open: the operating point under mismatch at the cold corners, the CPU time of the function bench, a layout fault that LVS lets through, and the input at the edges of its rating (`doc/notes/input-rating.md`).
 
 The DC operating point of the whole filter converges without ngspice's transient fallback at the five corners and at every sample at typ. At slow_cold and fast_cold under mismatch it still falls back in some samples (`doc/notes/rails-operating-point.md`), so the mismatch rows of the op bench hold typ only and the count stands open in `signoff/pending`. A fallback in the fast range agrees with its power-up transient within 1 uV, while one in the slow range lands 32 to 36 mV off, because the transient op stops before the C2 bank has settled.
 
-aaf_core measures 86,938 um2 (signoff's figure, `signoff run signoff/aaf_core.toml`), which passes DRC with zero errors and matches LVS. With the capacitors and resistors of aaf counted by their drawn w and l, the whole filter is about 166,500 um2, an estimate that leaves out spacing and wiring.
+aaf_core measures 86,219 um2 (signoff's figure, `signoff run signoff/aaf_core.toml`), which passes DRC with zero errors and matches LVS. With the capacitors and resistors of aaf counted by their drawn w and l, the whole filter is about 166,500 um2, an estimate that leaves out spacing and wiring.
 
-Supply rejection (`make psrr`, no row) is 71.4 dB at 10 kHz, 30.9 dB at 1 MHz and 13.8 dB at 10 MHz at typ in the fast range, and its worst up to 100 MHz is 6.9 to 8.2 dB over the corners and both ranges, near 35 to 56 MHz (`doc/notes/supply-rejection.md`).
+Supply rejection is held by project rows on the psrr bench. The output PMOS's gate is held to vdd above a few MHz, which brings the worst rejection up to 100 MHz from 6.9 to 8.2 dB in the first cut to 30.6 to 35.1 dB over the corners and both ranges. At 1 MHz in the fast range the ripple of the rails, which reaches X, c1s, c2s and Y through the gates of the range block, limits the rejection to 34.9 to 36.7 dB against 40 dB (`doc/notes/supply-rejection.md`).
 
 ## CPU time
 
@@ -92,7 +95,7 @@ One block is one SPICE subcircuit in one file under `cells/`, with the reason fo
 | aaf_ota | the amplifier: aaf_input, aaf_output, aaf_comp, aaf_bias |
 | aaf_input | PMOS pair (80 uA tail, wells on the tail) with an NMOS mirror load |
 | aaf_output | push-pull class-AB output stage, about 520 uA at typ, with a floating current source between the output gates |
-| aaf_comp | Miller capacitors to both output gates with rppd nulling resistors, and a capacitor across the floating source |
+| aaf_comp | Miller capacitor to gn with an rppd nulling resistor, and a capacitor from gp to vdd |
 | aaf_bias | mirrors from the ibias diode (w 10 um, l 2 um) to the tail and the floating-source branches, cascoded from a divider of its own |
 | aaf_range | range switches, keepers, their drivers and the receiver of `fast`, all on the rails vsw and vlo |
 | aaf_rails | vsw (26/30 of vdd) and vlo (3/30 of vdd) from one divider of 30 matched 2 kOhm rppd segments, held by MIM capacitors in the inverse ratio |
@@ -126,7 +129,7 @@ Each bench is a plain ngspice deck in `benches/` that instantiates the filter as
 | rails | aaf_rails alone: operating point at the corner supply, vdd swept from 0 to 3.6 V, temperature swept from -40 to 125 C | vsw_v, vlo_v, vsw_ratio, vlo_ratio, vsw_deviation_ppm, vlo_deviation_ppm, idd_ua, vsw_vdd_spread_ppm, vlo_vdd_spread_ppm, vsw_temp_spread_ppm, vlo_temp_spread_ppm, vsw_3v6_v, idd_3v6_ua, idd_cold_ua, idd_hot_ua |
 | ota | aaf_ota alone into the load and the shield: follower at DC, open loop through a DC servo, follower with a test current into out | offset_mv, idd_ua, dc_gain_db, pole_hz, unity_hz, unity_deg, phase_margin_deg, zout_100k_ohm, zout_1m_ohm, zout_10m_ohm, zout_30m_ohm |
 | overload | at 3.6 V, the input held at each rail and stepping rail to rail across both range changes, then back into the normal range | plate_min_v, gate_max_v (every device of aaf_core), recovery_us (longest to 5 mV) |
-| psrr | AC on vdd with the input held at 1.1 V, both ranges (`make psrr`, no row) | psrr_fast_10k_db, psrr_fast_100k_db, psrr_fast_1m_db, psrr_fast_10m_db, psrr_fast_worst_db and the same for slow |
+| psrr | AC on vdd with the input held at 1.1 V, both ranges | psrr_fast_10k_db, psrr_fast_100k_db, psrr_fast_1m_db, psrr_fast_10m_db, psrr_fast_worst_db and the same for slow |
 | rating | the input at vdd + 0.3 V through a power-up with ibias late, a power-down and vdd off, then at vss - 0.3 V through a second power-up, at 3.6 V (`make rating`, no row) | gate_max_v, plate_min_v |
 | model | command bench (`python3 -m aafmeas.model`): aaf_core in the stability configuration, the passives of `cells/aaf.spice` at the corner, the node capacitance at X and Y and the switch resistance from runs of aaf_core, then the Verilog-A model and the transistor filter's AC response | fc_error_fast_pct, fc_error_slow_pct, the corners of both, the fitted parameters |
 
@@ -146,7 +149,7 @@ The project rows in `signoff/aaf.toml` hold plate_min_v at or above -0.3 V and, 
 
 `make layout` draws aaf_core with `layout/aaf_core.py`, which places the amplifier (`layout/ota.py`) and the range block with the rails (`layout/range.py`), each device a kit PCell made one at a time through KLayout (`layout/kit.py`). `make lvs-schematic` writes the schematic that LVS compares, every subcircuit under aaf_core, from the cell files. `signoff/aaf_core.toml` runs DRC, LVS, extraction and the stability bench on the extracted core, and `signoff/aaf.toml` runs every bench of the filter with aaf_core extracted. For the filter, `make pex` takes Magic's netlist from `signoff extract` and merges the parallel fingers of each device (`layout/merge_fingers.py`, 445 devices to 78 transistors with every wiring capacitor kept), which signoff matches against the schematic before it simulates. The GDS is written under `build/` and never committed.
 
-The planted layout fault of `signoff/aaf_core.toml` (`tests/faults/nulling_resistor_width.patch`) draws both nulling resistors of aaf_comp 0.5 um wide instead of 1 um. On the extracted core the phase margin then falls to 47.2 deg at slow_cold and 51.4 deg at fast_cold, against at least 55 deg, so core_phase_margin fails. LVS reports the two widths as well, but the fault run judges only the stability row. No slip of realistic size was found that LVS lets through and a short bench catches (`doc/notes/layout-fault.md`), and that item stays open.
+The planted layout fault of `signoff/aaf_core.toml` (`tests/faults/nulling_resistor_width.patch`) draws the nulling resistor of aaf_comp 0.5 um wide instead of 1 um. Since the Miller branch to gp was removed, the phase margin with the fault stays at 63.9 deg or more, so core_phase_margin no longer catches it and the fault check fails (`doc/notes/layout-fault.md`). LVS reports the width as well, but the fault run judges only the stability row. No slip of realistic size was found that LVS lets through and a short bench catches, and that item stays open.
 
 `signoff/aaf.toml` carries two planted circuit faults, each a patch of `cells/aaf.spice` applied to a copy: a C2 bank short of four units (`tests/faults/c2_bank_short.patch`), which the model reads as well, so its slow corner moves with the transistors', and the trim capacitor of C2 wired to X (`tests/faults/c2_trim_on_x.patch`). Both take the range ratio out of its window, to 8.98 and 10.83 at the worst of typ and slow_cold (`signoff sim signoff/aaf.toml ac --corner typ,slow_cold --samples 0` on a patched copy), and `signoff run` catches both on the ratio row.
 
