@@ -1,5 +1,3 @@
-import importlib.util
-import os
 import sys
 
 import gdstk
@@ -8,17 +6,7 @@ import kit
 import ota
 from kit import METAL2, METAL3, METAL4, METAL5, VIA2, VIA3, VIA4, rect
 
-HERE = os.path.dirname(os.path.abspath(__file__))
 SPACE = 10.0
-
-
-def range_layout():
-    """layout/range.py, loaded by path because its module name would shadow the builtin range."""
-    path = os.path.join(HERE, "range.py")
-    spec = importlib.util.spec_from_file_location("aaf_range_layout", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def free_spot(cell, box, layers, clearance=0.7):
@@ -41,7 +29,7 @@ def core():
     top = gdstk.Cell("aaf_core")
     amplifier, ports = ota.amplifier()
     top.add(gdstk.Reference(amplifier))
-    module = range_layout()
+    module = kit.range_layout()
     (_, _), (right, height) = amplifier.bounding_box()
 
     # range block right of the amplifier, bottoms aligned, its delay resistor in the strip above both

@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import os
 import sys
@@ -133,3 +134,12 @@ def save(top, path):
     library.add(top, *top.dependencies(True))
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     library.write_gds(path)
+
+
+def range_layout():
+    """layout/range.py, loaded by path because its module name would shadow the builtin range."""
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "range.py")
+    spec = importlib.util.spec_from_file_location("aaf_range_layout", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

@@ -247,6 +247,60 @@ def tab(cell, net, x0, y0, x1, y1):
     kit.cuts(cell, VIA4, x0, y0, x1 - 0.6, y1)
 
 
+# bias-absent sense and holds: four lines of single-finger devices, bottom up, each with a channel above it
+ABSENT = [
+    ("n", "vss", ["xmd5", "xmh3", "xmh4", "xmh1"]),
+    ("n", "vss", ["xmd1", "xmd3", "xmd6"]),
+    ("p", "cas_n", ["xmd2", "xmd4", "xmd7"]),
+    ("p", "hold", ["xmh2", "xmh5", "xmh6"]),
+]
+RISER = 0.8
+
+
+def absent_state(cell, x, y, avoid):
+    """The lines of ABSENT right of a column of Metal3 risers, one for each net that leaves a line.
+
+    Returns the risers' x and the top of the last channel. No channel track lands in an avoided band.
+    """
+    logic = kit.range_layout()
+    devices = logic.netlist("aaf_bias")
+    nets = {name: value[0] for name, value in devices.items()}
+    drawn = [name for _, _, names in ABSENT for name in names]
+    missing = sorted(n for n in devices if n.startswith(("xmd", "xmh")) and n not in drawn)
+    if missing:
+        raise ValueError(f"layout/ota.py does not draw {', '.join(missing)}")
+
+    # every net of a line but its ring's, and each ring's own net, leaves on a riser
+    leaving = []
+    for _, ring_net, names in ABSENT:
+        for name in names:
+            for net in nets[name][:3] + [ring_net]:
+                if net not in leaving:
+                    leaving.append(net)
+    risers = {net: x + (i + 0.5) * RISER for i, net in enumerate(leaving)}
+    left = x + len(leaving) * RISER + 1.0
+
+    pins = {}
+    for kind, ring_net, names in ABSENT:
+        channel = logic.Channel()
+        line = [(name, devices[name][1]["w"], devices[name][1]["l"]) for name in names]
+        box, _ = logic.logic(cell, left, y, kind, ring_net, line, nets, channel)
+        logic.ring_pin(cell, channel, ring_net, box)
+        bottom = box[3] + 1.5
+        for net in list(channel.pins):
+            channel.add(net, risers[net], bottom)
+        height = len(channel.pins) * logic.TRACK
+        while any(bottom - 0.6 < high and low < bottom + height + 0.6 for low, high in avoid):
+            bottom += 0.5
+        channel.draw(cell, bottom)
+        for net, track in channel.track.items():
+            pins.setdefault(net, []).append(track)
+        y = channel.top + 1.0
+    for net, tracks in pins.items():
+        pins[net] = (min(tracks), max(tracks))
+    return risers, pins, y
+
+
 def amplifier():
     cell = gdstk.Cell("aaf_ota")
     WIRES.clear()
@@ -377,14 +431,19 @@ def amplifier():
     biasn_high = tail_b.strap("biasn", 17.0, 20.0)
     pbias_bar = tail_a.bar("pbias", x1=tail_b.gate["pbias"][2])
 
-    # cascode divider, ten rppd in a column right of the quiet family
+    # cascode divider, rppd in a column right of the quiet family
     # the chain from vdd to vss has both ends on the top heads, and cas_n and cas_p are tapped at the bottom
     # a pitch of 1.4 um keeps the SalBlock and EXTBlock of neighbours 0.5 um apart (Sal.b, EXTB.b)
+    # the first column holds xrc1b under xrc1a, with gp_off between them, and the last one is longer
+    bias = kit.range_layout().netlist("aaf_bias")
+    length = {name: bias[name][1]["l"] for name in bias if name.startswith("xr")}
     pitch, bottom = 1.4, 9.0
     left = p4.box[2] + 2.1
     nets = ["vdd", "cas_n", "cas_2", "cas_3", "cas_4", "cas_5", "cas_6", "cas_7", "cas_8", "cas_p", "vss"]
-    for index in range(10):
-        cell.add(gdstk.Reference(kit.pcell("rppd", w="0.5u", l="77u", b=0), (left + index * pitch, bottom)))
+    segments = [(0, bottom, length["xrc1b"]), (0, bottom + length["xrc1b"] + 1.8, length["xrc1a"])]
+    segments += [(index, bottom, length[f"xrc{index + 1}"]) for index in range(1, 10)]
+    for index, y, size in segments:
+        cell.add(gdstk.Reference(kit.pcell("rppd", w="0.5u", l=f"{size}u", b=0), (left + index * pitch, y)))
     head = {"low": (bottom - 0.43, bottom - 0.13), "high": (bottom + 77.13, bottom + 77.43)}
     taps = {}
     for index, net in enumerate(nets[1:-1]):
@@ -398,14 +457,34 @@ def amplifier():
         else:
             rect(cell, METAL1, x0, head[end][0], x1, head[end][1])
     column = left + 9 * pitch + 0.7
-    rect(cell, METAL1, left + 0.02, head["high"][0], left + 0.48, p3.box[1] + 0.8)
-    rect(cell, METAL1, left + 9 * pitch + 0.02, head["high"][0], column + 1.6, head["high"][1])
-    kit.via(cell, column + 0.6, head["high"][1] - 0.8, column + 1.6, head["high"][1], METAL1, METAL2)
-    wire(cell, "vss", METAL2, column + 0.6, 2.0, column + 1.6, head["high"][1])
+    top_vdd = segments[1][1] + segments[1][2] + 0.13
+    top_vss = bottom + length["xrc10"] + 0.13
+    rect(cell, METAL1, left + 0.02, top_vdd, left + 0.48, p3.box[1] + 0.8)
+    rect(cell, METAL1, left + 9 * pitch + 0.02, top_vss, column + 1.6, top_vss + 0.3)
+    kit.via(cell, column + 0.6, top_vss - 0.5, column + 1.6, top_vss + 0.3, METAL1, METAL2)
+    wire(cell, "vss", METAL2, column + 0.6, 2.0, column + 1.6, top_vss + 0.3)
     wire(cell, "vss", METAL2, n4.box[2] - 0.8, 2.0, column + 1.6, 3.0)
 
+    # gp_off feeds the holds through xrh, a unit drawn right of the divider's vss strap
+    junction = (bottom + length["xrc1b"] + 0.13, segments[1][1] - 0.13)
+    rect(cell, METAL1, left + 0.02, junction[0], left + 0.48, junction[1])
+    kit.via(cell, left + 0.02, junction[0], left + 0.48, junction[1], METAL1, METAL3)
+    hold_x = column + 2.6
+    if abs(length["xrh"] - 77) > 1e-6:
+        raise ValueError(f"xrh: drawn l=77, circuit l={length['xrh']}")
+    cell.add(gdstk.Reference(kit.pcell("rppd", w="0.5u", l="77u", b=0), (hold_x, bottom)))
+    for y0, y1 in head.values():
+        kit.via(cell, hold_x + 0.02, y0, hold_x + 0.48, y1 + 0.1, METAL1, METAL3)
+    gp_off_y = 20.0
+    wire(cell, "gp_off", METAL3, left + 0.05, junction[0], left + 0.45, gp_off_y)
+    path(cell, "gp_off", [(left + 0.25, gp_off_y), (hold_x + 0.25, gp_off_y), (hold_x + 0.25, sum(head["low"]) / 2)])
+
+    # bias-absent block right of xrh, clear of the gp and vdd runs at y = 50 and 74.6
+    risers, tracks, block_top = absent_state(cell, hold_x + 2.0, 23.0, [(49.4, 50.6), (74.0, 75.2)])
+    block_right = cell.bounding_box()[1][0]
+
     # capacitors and resistors
-    x3 = max(p3.box[2], column) + 4.0
+    x3 = block_right + 6.0
     side3, side1 = 63.25 + 1.2, 47.61 + 1.2
     y1 = side3 + gap
     caps = [("cmim", 63.25, x3, 0.0), ("cmim", 47.61, x3, y1)]
@@ -485,6 +564,43 @@ def amplifier():
     connect(cell, "quiet_low", xm17.xs("quiet_low")[0], [quiet_low, quiet_cascode])
     connect(cell, "cascode", bias5.xs("cascode")[0], [cascode_low, cascode_high])
 
+    # bias-absent block to the nets it holds, each on its riser
+    landings = {"gn": 8.0, "gp": gp_y, "out": out_y}
+    kit.cuts(cell, VIA2, 55.3, ibias_bar[1], 55.7, ibias_bar[3])
+    wire(cell, "ibias", METAL3, 55.3, 5.8, 55.7, ibias_bar[3])
+    path(cell, "ibias", [(55.5, 6.0), (risers["ibias"], 6.0)])
+    landings["ibias"] = 6.0
+    path(cell, "cas_p", [(taps["cas_p"][0], 4.5), (risers["cas_p"], 4.5)])
+    landings["cas_p"] = 4.5
+    path(cell, "cas_n", [(taps["cas_n"][0], 15.5), (risers["cas_n"], 15.5)])
+    landings["cas_n"] = 15.5
+    stub = [w[2] for w in WIRES if w[0] == "biasp" and w[1] == METAL3][0]
+    path(cell, "biasp", [((stub[0] + stub[2]) / 2, (stub[1] + stub[3]) / 2), ((stub[0] + stub[2]) / 2, 10.8),
+                         (risers["biasp"], 10.8)])
+    landings["biasp"] = 10.8
+    kit.via(cell, trunk["pbias"] - 0.2, 21.8, trunk["pbias"] + 0.2, 22.2, METAL3, METAL4)
+    path(cell, "pbias", [(trunk["pbias"], 22.0), (risers["pbias"], 22.0)])
+    landings["pbias"] = 22.0
+    stub = [w[2] for w in WIRES if w[0] == "biasn" and w[1] == METAL3 and w[2][1] > 100][0]
+    biasn_y = (stub[1] + stub[3]) / 2
+    path(cell, "biasn", [((stub[0] + stub[2]) / 2, biasn_y), (risers["biasn"], biasn_y)], width=0.3)
+    landings["biasn"] = biasn_y
+    hold_y = sum(head["high"]) / 2
+    path(cell, "hold", [(hold_x + 0.25, hold_y), (risers["hold"], hold_y)])
+    landings["hold"] = hold_y
+    wire(cell, "vss", METAL2, column + 0.6, 2.0, risers["vss"] + 0.3, 3.0)
+    kit.cuts(cell, VIA2, risers["vss"] - 0.2, 2.0, risers["vss"] + 0.2, 3.0)
+    landings["vss"] = 2.2
+    ready_top = max(p3.box[3], block_top) + 0.5
+    landings["ready"] = ready_top
+    for net, x in risers.items():
+        ys = list(tracks[net])
+        if net in landings:
+            ys.append(landings[net])
+            if net not in ("vss", "ready"):
+                kit.via(cell, x - 0.2, landings[net] - 0.2, x + 0.2, landings[net] + 0.2, METAL3, METAL4)
+        wire(cell, net, METAL3, x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
+
     # rings to the rails
     bridges = [("vss", n1, n3), ("vdd", p2, p1), ("vss", n4, n2), ("vdd", p4, p3)]
     for net, low, high in bridges:
@@ -501,9 +617,10 @@ def amplifier():
         "inp": pair.gate["inp"],
         "inn": pair.gate["inn"],
         "out": outs[0],
+        "ready": (risers["ready"] - 0.2, ready_top - 0.4, risers["ready"] + 0.2, ready_top),
     }
     for name, box in ports.items():
-        kit.label(cell, name, *box)
+        kit.label(cell, name, *box, layer=METAL3 if name == "ready" else METAL2)
     return cell, ports
 
 
