@@ -1,5 +1,5 @@
 CONFIG := signoff/aaf.toml
-BENCHES := function ac thd stability supply noise offset powerup op range rails ota overload psrr rating
+BENCHES := function ac thd stability supply noise offset powerup op range rails ota overload psrr rating change
 CORNERS := typ slow_cold slow_hot fast_cold fast_hot
 PYTHON ?= python3
 comma := ,
