@@ -17,8 +17,8 @@ xmp2 fast_b fast_n vsw vsw sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.
 * bank keeps the Q of the fast range, where with it the current step at Y would ring at a Q of 2.2.
 xmn5 tg_ngate busy vlo vss sg13_hv_nmos w=3u l=0.6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; edges of a few ns on xmtn
 xmp5 tg_ngate busy vsw vsw sg13_hv_pmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; edges of a few ns on xmtn
-xmn6 tg_pgate done vlo vss sg13_hv_nmos w=3u l=0.6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; edges of a few ns on xmtp
-xmp6 tg_pgate done vsw vsw sg13_hv_pmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; edges of a few ns on xmtp
+xmn6 tg_pgate c2_gate vlo vss sg13_hv_nmos w=3u l=0.6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; edges of a few ns on xmtp
+xmp6 tg_pgate c2_gate vsw vsw sg13_hv_pmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; edges of a few ns on xmtp
 
 * c2 switch drivers
 * xmc2a closes at once and the bank charges through the current sink on c2_mid, so that Y sags by the
@@ -40,10 +40,10 @@ xmss sink_mid ibias vss vss sg13_hv_nmos w=2.5u l=2u ng=1 ad=0.85p as=0.85p pd=5
 * Both the timer and the bank are MIM capacitors discharged by mirrors of ibias, so their times track
 * over the corners. The 3.0 V corners take the high capacitance and the 3.6 V ones the low, which
 * cancels the timer's dependence on vsw.
-xmtr timer closing vsw vsw sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; reset within about 30 ns
+xmtr timer closing vsw vsw sg13_hv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; resets within about 100 ns, slow enough to spare vsw
 xmte timer closing timer_low vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; timer enabled while xmc2a is closed
-xmts timer_low ibias vss vss sg13_hv_nmos w=1u l=16u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; about 0.12 uA, 1/80 of the ibias diode
-xctm timer vss cap_cmim w=34u l=34u ; 1.7 pf, about 25 us to the trip point at typ
+xmts timer_low ibias vss vss sg13_hv_nmos w=0.5u l=16u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; about 60 na, 1/160 of the ibias diode
+xctm timer vss cap_cmim w=23.8u l=23.8u ; 0.85 pf, about 25 us to the trip point at typ
 xmtd timer ready_n vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; ends the timer without ibias
 xmn13 ready_n ready vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; logic inverter
 xmp13 ready_n ready vsw vsw sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; logic inverter

@@ -35,18 +35,21 @@ NMOS = [
     ("xmse", 2, 0.6),
     ("xmss", 2.5, 2),
     ("xmte", 1, 0.6),
-    ("xmts", 1, 16),
+    ("xmts", 0.5, 16),
     ("xmtd", 1, 0.6),
     ("xmn13", 1, 0.6),
-    ("xmn14", 0.5, 2),
-    ("xmn15", 1, 0.6),
     ("xmn16", 2, 0.6),
     ("xmc2h", 0.5, 2),
     ("xmk1", 0.5, 0.6),
     ("xmka", 2, 0.6),
     ("xmkb", 2, 0.6),
+    ("xmn14", 0.5, 2),
+    ("xmn15", 1, 0.6),
 ]
 PMOS = [
+    ("xmp14", 0.5, 2),
+    ("xmp17", 0.5, 4),
+    ("xmp15", 2, 0.5),
     ("xmhl", 0.5, 2),
     ("xmp1", 2, 0.5),
     ("xmp12", 2, 0.5),
@@ -58,11 +61,8 @@ PMOS = [
     ("xmp10", 2, 0.5),
     ("xmp4", 0.5, 2),
     ("xmp9", 2, 0.5),
-    ("xmtr", 1, 0.5),
+    ("xmtr", 0.5, 1),
     ("xmp13", 2, 0.5),
-    ("xmp14", 0.5, 2),
-    ("xmp17", 0.5, 4),
-    ("xmp15", 2, 0.5),
     ("xmp16", 4, 0.5),
 ]
 KEEPER = [("xmkp", 3, 0.5)]
@@ -71,7 +71,7 @@ C1_KEEPER = [("xmk1p", 0.5, 0.5)]
 # delay of the c2 keeper: resistor width, length and capacitor side
 DELAY_RESISTOR = ("xrdl", 0.5, 195)
 DELAY_CAPACITOR = ("xcdl", 14.2)
-TIMER_CAPACITOR = ("xctm", 34)
+TIMER_CAPACITOR = ("xctm", 23.8)
 
 # divider segment width, length, and hold capacitors: side and parts
 # a MIM may hold at most 5625 um2, so the larger ones are drawn as parallel halves of the full length
