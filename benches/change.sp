@@ -4,7 +4,7 @@
 .param vdd=3.3
 
 vdd vdd 0 pwl(0 0 10u {vdd})
-ib 0 ibias 10u
+ib 0 ibias pwl(0 0 10u 10u)  ; outside source, rising with vdd
 cib ibias 0 2p  ; pin and outside source
 xdut vdd 0 in out ibias fast aaf
 rload out 0 10k

@@ -15,8 +15,8 @@ xmp2 fast_b fast_n vsw vsw sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.
 * c1 switch drivers, vlo to vsw
 * The transmission gate closes with xmc2b at the end of the timer. While the bank charges, C1 without its
 * bank keeps the Q of the fast range, where with it the current step at Y would ring at a Q of 2.2.
-xmn5 tg_ngate busy vlo vss sg13_hv_nmos w=3u l=0.6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; edges of a few ns on xmtn
-xmp5 tg_ngate busy vsw vsw sg13_hv_pmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; edges of a few ns on xmtn
+xmn5 tg_ngate tg_pgate vlo vss sg13_hv_nmos w=3u l=0.6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; edges of a few ns on xmtn
+xmp5 tg_ngate tg_pgate vsw vsw sg13_hv_pmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; edges of a few ns on xmtn
 xmn6 tg_pgate c2_gate vlo vss sg13_hv_nmos w=3u l=0.6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; edges of a few ns on xmtp
 xmp6 tg_pgate c2_gate vsw vsw sg13_hv_pmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; edges of a few ns on xmtp
 
