@@ -24,9 +24,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-option method=gear reltol=1e-4
+* trtol=1 as in the function deck: with the default, the timestep collapsed at ibias when the range
+* block's timer ran out (typ, slow_cold and fast_hot on the extracted core)
+option method=gear reltol=1e-4 trtol=1
 save v(in) v(out)
-tran 20n 255u 0 100n
+tran 20n 255u 0 20n
 wrdata change.dat v(in) v(out)
 
 * changes: start, end, tolerance
