@@ -57,6 +57,10 @@ The figures come from `signoff run signoff/aaf.toml` and `signoff run signoff/aa
 | operating point against power-up (project row) | within 1 mV | 0.2 uV | 0.5 uV, 0.36 mV at typ under mismatch | extracted | met at every corner and sample at typ; 6 of 190 op runs at the cold corners under mismatch fall back, open |
 | overload at 3.6 V, lowest bank plate (project row) | at least -0.3 V | | -0.285 V (slow_cold) to -0.114 V (fast_hot) | extracted | met |
 | overload at 3.6 V, largest gate-oxide voltage (project row) | at most 3.6 V | | 3.320 V (fast_cold) to 3.396 V (fast_hot) | extracted | met |
+| range change, largest \|out - in\| (project row) | at most 0.25 V | 0.152 V | 0.138 V (fast_hot) to 0.169 V (slow_cold) | extracted | met |
+| range change, settling to 5 mV (project row) | at most 40 us | 32.4 us | 29.0 us (fast_hot) to 35.9 us (slow_cold) | extracted | met |
+
+The two range-change rows come from `signoff sim signoff/aaf.toml change --corner typ,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 -j 2` on the extracted core with the timer and the bank sink in aaf_range (`doc/notes/range-change.md`). The other rows come from the last whole run before that change and were not all run again with it.
 
 The verdicts of that run were SIGNOFF PASS for both configurations. The items of `signoff/pending` are not rows of signoff run, and they stay open: the operating point under mismatch at the cold corners, the CPU time of the function bench, a layout fault that LVS lets through, and the input at the edges of its rating (`doc/notes/input-rating.md`).
 
@@ -94,12 +98,14 @@ One block is one SPICE subcircuit in one file under `cells/`, with the reason fo
 | aaf_output | push-pull class-AB output stage, about 520 uA at typ, with a floating current source between the output gates |
 | aaf_comp | Miller capacitors to both output gates with rppd nulling resistors, and a capacitor across the floating source |
 | aaf_bias | mirrors from the ibias diode (w 10 um, l 2 um) to the tail and the floating-source branches, cascoded from a divider of its own |
-| aaf_range | range switches, keepers, their drivers and the receiver of `fast`, all on the rails vsw and vlo |
+| aaf_range | range switches, keepers, their drivers, the receiver of `fast` gated by `ready`, and the current sink and timer of the change to slow, all on the rails vsw and vlo |
 | aaf_rails | vsw (26/30 of vdd) and vlo (3/30 of vdd) from one divider of 30 matched 2 kOhm rppd segments, held by MIM capacitors in the inverse ratio |
 
 aaf_core has the port `x` in addition to the ports of the plan, because the C1 keeper sits across its own bank from X to c1s. The inverting input `inn` is tied to `out` in aaf, so the stability bench can break the loop there without touching the core.
 
 The range switches sit on the low-impedance side of each bank. In the slow range a transmission gate ties c1s to out and a stacked NMOS pair ties c2s to vss. In the fast range both switches are open and a keeper shorts each bank across its own plates, so the floating plate follows its top plate and no junction is forward-biased after a change of range. Every gate that the range logic drives swings between the rails vlo and vsw, and `fast` enters through a series NMOS with its gate on vsw. The rails need no bias current, so they exist whenever vdd does, and every stage on them is complementary. The one device that another overdrives is the level restorer of the receiver, and only while `fast` falls.
+
+A change to slow closes the c2s side of the C2 switch at once and charges the bank through a current sink of 2.5 uA mirrored from the ibias diode, so out sags by the sink current times R1 + R2 (about 0.15 V at typ) instead of following c2s down. A timer, a 0.85 pF MIM capacitor discharged by a mirror of 1/160 of ibias, closes the vss side of the switch and the transmission gate together about 25 us later, once the bank has charged (`doc/notes/range-change.md`). aaf_range has two ports beyond the plan's: `ibias`, the gate of the ibias diode, and `ready`, which holds the block in the slow-range configuration while it is low. aaf_core ties `ready` to vsw until the bias block provides it.
 
 With ibias absent the NMOS legs of aaf_bias carry no current and the PMOS diodes above them float up to vdd. Each leg therefore has a cascode whose gate sits at 0.9 of vdd, and the sink leg has a PMOS cascode at 0.1 of vdd, so no gate oxide in aaf_core sees more than 3.3 V while ibias is late (`doc/notes/bias-without-ibias.md`).
 
@@ -125,6 +131,7 @@ Each bench is a plain ngspice deck in `benches/` that instantiates the filter as
 | range | aaf_range on aaf_rails alone, 1 uA into each floating plate while the signal sweeps 0.5 to 1.7 V, in each range | tg_max_ohm, c2_switch_max_ohm, c1_keeper_max_ohm, c2_keeper_max_ohm |
 | rails | aaf_rails alone: operating point at the corner supply, vdd swept from 0 to 3.6 V, temperature swept from -40 to 125 C | vsw_v, vlo_v, vsw_ratio, vlo_ratio, vsw_deviation_ppm, vlo_deviation_ppm, idd_ua, vsw_vdd_spread_ppm, vlo_vdd_spread_ppm, vsw_temp_spread_ppm, vlo_temp_spread_ppm, vsw_3v6_v, idd_3v6_ua, idd_cold_ua, idd_hot_ua |
 | ota | aaf_ota alone into the load and the shield: follower at DC, open loop through a DC servo, follower with a test current into out | offset_mv, idd_ua, dc_gain_db, pole_hz, unity_hz, unity_deg, phase_margin_deg, zout_100k_ohm, zout_1m_ohm, zout_10m_ohm, zout_30m_ohm |
+| change | power-up, then a change to slow and back with the input at 1.1, 0.6 and 1.6 V, no tones | change_excursion_v (largest \|out - in\|), change_settle_us (longest to 5 mV), and both per direction |
 | overload | at 3.6 V, the input held at each rail and stepping rail to rail across both range changes, then back into the normal range | plate_min_v, gate_max_v (every device of aaf_core), recovery_us (longest to 5 mV) |
 | psrr | AC on vdd with the input held at 1.1 V, both ranges (`make psrr`, no row) | psrr_fast_10k_db, psrr_fast_100k_db, psrr_fast_1m_db, psrr_fast_10m_db, psrr_fast_worst_db and the same for slow |
 | rating | the input at vdd + 0.3 V through a power-up with ibias late, a power-down and vdd off, then at vss - 0.3 V through a second power-up, at 3.6 V (`make rating`, no row) | gate_max_v, plate_min_v |

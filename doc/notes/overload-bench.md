@@ -5,20 +5,20 @@ The overload bench (`benches/overload.sp`) runs the whole filter at 3.6 V with t
 | Time (us) | Range | Input | Recovery window |
 |---|---|---|---|
 | 20 | fast | 1.1 V to vdd | |
-| 25 | to slow | held at vdd | to_slow_held_high, 60 us |
-| 85 | to fast | vdd to 0 V | to_fast_falling, 10 us |
-| 95 | fast | 0 V to 1.1 V | return_low_fast, 10 us |
-| 105 | fast | 1.1 V to 0 V | |
-| 110 | to slow | 0 V to vdd | to_slow_rising, 60 us |
-| 170 | slow | vdd to 1.1 V | return_high_slow, 30 us |
-| 200 | slow | 1.1 V to 0 V | |
-| 220 | to fast | 0 V to vdd | to_fast_rising, 50 us |
-| 270 | fast | vdd to 1.1 V | return_high_fast, 10 us |
-| 280 | fast | 1.1 V to vdd | |
-| 285 | to slow | vdd to 0 V | to_slow_falling, 30 us |
-| 315 | slow | 0 V to 1.1 V | return_low_slow, 30 us |
+| 25 | to slow | held at vdd | to_slow_held_high, 90 us |
+| 115 | to fast | vdd to 0 V | to_fast_falling, 10 us |
+| 125 | fast | 0 V to 1.1 V | return_low_fast, 10 us |
+| 135 | fast | 1.1 V to 0 V | |
+| 140 | to slow | 0 V to vdd | to_slow_rising, 90 us |
+| 230 | slow | vdd to 1.1 V | return_high_slow, 30 us |
+| 260 | slow | 1.1 V to 0 V | |
+| 280 | to fast | 0 V to vdd | to_fast_rising, 50 us |
+| 330 | fast | vdd to 1.1 V | return_high_fast, 10 us |
+| 340 | fast | 1.1 V to vdd | |
+| 345 | to slow | vdd to 0 V | to_slow_falling, 60 us |
+| 405 | slow | 0 V to 1.1 V | return_low_slow, 30 us |
 
-The input is thus held at each rail in each range, and both range changes are crossed by a step in each direction. The change to slow with the input held at vdd is the case in which the C2 switch pulls c2s from vdd to vss and kicks Y down by nine tenths of that.
+The input is thus held at each rail in each range, and both range changes are crossed by a step in each direction. A change to slow ends only when the range block's timer runs out, about 30 us after the edge of `fast` (`range-change.md`), so the windows after it are 30 us longer than the first sequence had them. With the input held at vdd the bank would need about 50 us to charge through the sink, so the timer closes xmc2b with c2s still near 1.5 V, and Y is kicked down by about nine tenths of that.
 
 plate_min_v is the lowest c1s or c2s, and gate_max_v the largest gate-oxide voltage over every device of aaf_core (`aafmeas.gates`). recovery_us is the longest time, over the windows of the table, for out to come within 5 mV of its final value (`aafmeas.overload`). The final value is the mean of the last 5% of the window, and a window fails unless out lies within the tolerance there and its slope there would move it by no more than the tolerance over the whole window.
 
