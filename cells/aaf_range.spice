@@ -33,16 +33,16 @@ xmn10 closing c2a_low vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd
 xmp10 closing c2a_low vsw vsw sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; logic inverter
 
 * bank charge
-xmbp sink_bias closing ibias vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; passes the ibias diode's gate while xmc2a is closed
-xmbn sink_bias c2a_low vss vss sg13_hv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; holds the mirrors off while xmc2a is open, weak for the overlap
-xmss c2_mid sink_bias vss vss sg13_hv_nmos w=2.5u l=2u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; 2.5 uA from the ibias diode, 0.18 V across R1 + R2 at slow_hot
+xmse c2_mid closing sink_mid vss sg13_hv_nmos w=2u l=0.6u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; sink enabled while xmc2a is closed
+xmss sink_mid ibias vss vss sg13_hv_nmos w=2.5u l=2u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; 2.5 uA from the ibias diode, 0.18 V across R1 + R2 at slow_hot
 
 * timer, reset while xmc2a is open
 * Both the timer and the bank are MIM capacitors discharged by mirrors of ibias, so their times track
 * over the corners. The 3.0 V corners take the high capacitance and the 3.6 V ones the low, which
 * cancels the timer's dependence on vsw.
 xmtr timer closing vsw vsw sg13_hv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; resets within about 100 ns, slow enough to spare vsw
-xmts timer sink_bias vss vss sg13_hv_nmos w=0.5u l=16u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; about 60 na, 1/160 of the ibias diode
+xmte timer closing timer_low vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; timer enabled while xmc2a is closed
+xmts timer_low ibias vss vss sg13_hv_nmos w=0.5u l=16u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; about 60 na, 1/160 of the ibias diode
 xctm timer vss cap_cmim w=23.8u l=23.8u ; 0.85 pf, about 25 us to the trip point at typ
 xmtd timer ready_n vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; ends the timer without ibias
 xmn13 ready_n ready vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; logic inverter

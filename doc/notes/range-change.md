@@ -5,7 +5,7 @@
 A change from fast to slow must charge the C2 bank (36 pF) from Y's level to the full input level, and that charge can only come from the input through R1 and R2. The integral of (in - Y) over the change is therefore (R1 + R2) C_bank V_in whatever the switch does. aaf_range spreads that charge over a fixed time with a constant current, so that Y and out sag by a flat step instead of following c2s down:
 
 1. xmc2a closes at once, the C2 keeper opens about 12 ns later, and a current sink (xmss, 2.5 uA, mirrored from the ibias diode of aaf_bias through the port `ibias`) pulls c2_mid and c2s down. Y and out then sit below the input by the sink current times R1 + R2, about 0.14 V at typ and 0.18 V at slow_hot.
-2. A timer starts at the same edge. A mirror of 1/160 of ibias (xmts, w 0.5 um, l 16 um, about 60 nA) discharges a 0.85 pF MIM capacitor (xctm) from vsw. While xmc2a is open the timer is held at vsw by xmtr, and the gates of both mirrors (sink_bias) are held at vss by xmbn instead of the ibias diode's gate, which xmbp passes only while xmc2a is closed. Nothing flows at rest, and no node is left between two devices that are off.
+2. A timer starts at the same edge. A mirror of 1/160 of ibias (xmts, w 0.5 um, l 16 um, about 60 nA) discharges a 0.85 pF MIM capacitor (xctm) from vsw. While xmc2a is open the timer is held at vsw by xmtr, and the drains of both mirrors are cut off by xmse and xmte, so nothing flows at rest. The mirrors' gates stay on the ibias diode, so a change injects no charge into ibias, and the snap of c2_mid when xmc2b closes reaches the mirror of the bank only through xmse.
 3. When the timer crosses the trip point of a weak inverter (xmn14, xmp14), `done` snaps high through a weak feedback device (xmp17), and xmc2b and the transmission gate close together. By then the bank has charged, so neither moves Y by more than a few tens of millivolts.
 
 The transmission gate waits for the timer as well. While the bank charges, c2s is driven by a current source, so Y sees only the 4 pF of C2 base. With the C1 bank already connected, C1 would be 80 pF against 4 pF, a Q of about 2.2, and the current step at Y would overshoot by about half. With C1 base alone the filter keeps the Q of the fast range during the charge.
@@ -38,3 +38,5 @@ The change back to fast moves out by at most 0.12 V for about 1 us. That kick co
 ## Bench
 
 `benches/change.sp` powers up in the fast range with the input at 1.1 V, then changes to slow and back at 1.1, 0.6 and 1.6 V. The input level steps in the fast range between the pairs. Each change to slow has a 50 us window and each change to fast a 15 us window. `aafmeas.change` takes the largest |out - in| in each window and the time after which out stays within 5 mV of its mean over the last 5% of the window. A window fails if out is still outside that band at its end, or if the slope of its tail would carry out more than 5 mV over the window. The deck takes the function deck's trtol=1, because with the default the timestep collapsed at ibias when the timer ran out, at typ, slow_cold and fast_hot on the extracted core.
+
+The function bench's window for the change to slow runs from 55 to 150 us, where the slow-range tones start at 180 us. With the old window of 45 us, out settled 39.9 us after the change at slow_cold and 3.6 V, too close to the end of the window for its tail to be judged.

@@ -16,7 +16,7 @@ The range block itself lands in its fast-range state in the failing runs. Each o
 | timer devices xmtr, xmts, xctm and xmtd removed | converges, out 1.0997 V |
 | any one of those four removed | transient fallback, out 3.0 V |
 
-An earlier version with series enable devices under the mirrors (xmse, xmte) left nodes between two devices that were off in the fast range, and the mirror gates were switched instead (xmbp, xmbn). That did not change the result.
+The series enable devices under the mirrors (xmse, xmte) leave a node between two devices that are off in the fast range whenever ibias is stepped down. A variant that switched the mirrors' gates instead (a pass device from ibias and a pull-down) left no such node and still fell back at both cold corners. It also coupled the snap of c2_mid straight into ibias through the bank mirror, and the overload bench at slow_cold and 3.6 V then stopped with 'timestep too small' at ibias when the timer ran out, so the series enables were kept.
 
 ## Status
 
