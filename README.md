@@ -58,7 +58,7 @@ The figures come from `signoff run signoff/aaf.toml` and `signoff run signoff/aa
 | overload at 3.6 V, lowest bank plate (project row) | at least -0.3 V | | -0.285 V (slow_cold) to -0.114 V (fast_hot) | extracted | met |
 | overload at 3.6 V, largest gate-oxide voltage (project row) | at most 3.6 V | | 3.320 V (fast_cold) to 3.396 V (fast_hot) | extracted | met |
 | range change, largest \|out - in\| (project row) | at most 0.25 V | 0.152 V | 0.138 V (fast_hot) to 0.169 V (slow_cold) | extracted | met |
-| range change, settling to 5 mV (project row) | at most 40 us | 32.4 us | 29.0 us (fast_hot) to 35.9 us (slow_cold) | extracted | met |
+| range change, settling to 5 mV (project row) | at most 40 us | 32.4 us | 28.9 us (fast_hot) to 35.8 us (slow_cold) | extracted | met |
 
 The two range-change rows come from `signoff sim signoff/aaf.toml change --corner typ,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 -j 2` on the extracted core with the timer and the bank sink in aaf_range (`doc/notes/range-change.md`). The other rows come from the last whole run before that change and were not all run again with it.
 

@@ -26,9 +26,9 @@ The port `ready` comes from the amplifier's bias block and is high (about 0.9 of
 
 | Figure | typ | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| change_excursion_v (V) | 0.1522 | 0.1692 | 0.1679 | 0.1389 | 0.1379 |
-| change_settle_us (us) | 32.43 | 35.88 | 35.11 | 33.90 | 29.00 |
-| to_fast_excursion_v (V) | 0.0869 | 0.0753 | 0.0603 | 0.1194 | 0.1082 |
+| change_excursion_v (V) | 0.1520 | 0.1689 | 0.1676 | 0.1386 | 0.1376 |
+| change_settle_us (us) | 32.35 | 35.81 | 35.15 | 33.71 | 28.91 |
+| to_fast_excursion_v (V) | 0.0872 | 0.0754 | 0.0604 | 0.1198 | 0.1088 |
 | to_fast_settle_us (us) | 0.79 | 0.97 | 1.22 | 0.91 | 1.00 |
 
 Command: `signoff sim signoff/aaf.toml change --corner typ,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 -j 2`, on the extracted core with its fingers merged (`make pex`). The rows hold change_excursion_v at or below 0.25 V and change_settle_us at or below 40 us at every corner. The worst excursion and the longest settling are both in the change to slow, with the input at 1.6 V for the settling. Before the change, the same bench on the schematic at typ gave an excursion of 0.975 V at 1.1 V and 1.425 V at 1.6 V (`make bench-change`, then `python3 -m aafmeas.change --dir build/bench-change`).
