@@ -12,4 +12,4 @@ At the change to fast the timer is reset from about 0 V to vsw within about 30 n
 
 The timer runs on half the current (xmts 0.5 um wide, about 60 nA) and half the capacitance (0.85 pF), so its time is unchanged and its reset draws half the charge. The reset PMOS (xmtr, 0.5 um by 1 um) spreads that charge over about 100 ns, which is comparable to the time constant of the rails' divider and hold capacitors.
 
-With this change alone xmc2h still saw 3.47 V at slow_cold and 3.6 V, from coupling onto c2a_low (`range-timer-coupling.md`). With both, the function bench gives gate_max_v 2.980 V at typ, 3.245 V at slow_cold and 3.244 V at slow_hot, both at 3.6 V (`signoff sim signoff/aaf.toml function --corner typ,slow_cold,slow_hot --samples 0 -j 2`).
+With this change alone xmc2h still saw 3.47 V at slow_cold and 3.6 V, from coupling onto c2a_low (`range-timer-coupling.md`). With both, the function bench gives gate_max_v 2.979 V at typ, 3.242 V at slow_cold and 3.241 V at slow_hot, both at 3.6 V (`signoff sim signoff/aaf.toml function --corner typ,slow_cold,slow_hot --samples 0 -j 2`).
