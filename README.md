@@ -66,7 +66,7 @@ The verdicts of that run were SIGNOFF PASS for both configurations. The items of
 
 The DC operating point of the whole filter converges without ngspice's transient fallback at the five corners and at every sample at typ. At slow_cold and fast_cold under mismatch it still falls back in some samples (`doc/notes/rails-operating-point.md`), so the mismatch rows of the op bench hold typ only and the count stands open in `signoff/pending`. A fallback in the fast range agrees with its power-up transient within 1 uV, while one in the slow range lands 32 to 36 mV off, because the transient op stops before the C2 bank has settled.
 
-aaf_core measures 86,938 um2 (signoff's figure, `signoff run signoff/aaf_core.toml`), which passes DRC with zero errors and matches LVS. With the capacitors and resistors of aaf counted by their drawn w and l, the whole filter is about 166,500 um2, an estimate that leaves out spacing and wiring.
+aaf_core measures 104,550 um2 (signoff's figure, `signoff run signoff/aaf_core.toml`), which passes DRC with zero errors and matches LVS. The range block's logic line grew with the timer and the bank sink, and the rails span the whole width, so the core grew from 86,938 um2. With the timer in place that run ends in SIGNOFF FAIL, because the stability bench of aaf_core alone falls back to ngspice's transient operating point at slow_cold and fast_cold and finds no unity crossing there (`doc/notes/range-core-operating-point.md`). With the capacitors and resistors of aaf counted by their drawn w and l, the whole filter is about 166,500 um2, an estimate that leaves out spacing and wiring.
 
 Supply rejection (`make psrr`, no row) is 71.4 dB at 10 kHz, 30.9 dB at 1 MHz and 13.8 dB at 10 MHz at typ in the fast range, and its worst up to 100 MHz is 6.9 to 8.2 dB over the corners and both ranges, near 35 to 56 MHz (`doc/notes/supply-rejection.md`).
 
