@@ -11,11 +11,7 @@ vsig sig 0 1.1
 vout out sig 0
 vx x sig 0
 vinp inp sig 0
-xrange 0 x inp out c1s c2s fast vsw vlo ibias vsw aaf_range
-
-* ibias pin of the amplifier: its diode and the outside source
-ib 0 ibias 10u
-xmdiode ibias ibias 0 0 sg13_hv_nmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xrange 0 x inp out c1s c2s fast vsw vlo vsw aaf_range  ; ready high, as with ibias present
 
 * test currents into the floating plates, small against each path
 i1 0 c1s 1u

@@ -48,15 +48,13 @@ xm13 sink sink vss vss sg13_hv_nmos w=5.5u l=4u ng=1 ad=1.87p as=1.87p pd=11.68u
 xm6 gn sink vss vss sg13_hv_nmos w=5.5u l=4u ng=1 ad=1.87p as=1.87p pd=11.68u ps=11.68u ; 10 uA
 
 * bias-absent state
-* Without ibias idle rises to cas_n and xmd5 empties the pin, so that no mirror keeps a residual current.
-* idle turns the floating source off, then ready holds gp, biasp and pbias at gp_off, then off pulls gn and
-* out down; ibias returning releases them in the same order, so that nothing pushes gp above gp_off.
-* gn slides down slowly because xc3 couples it to gp, and a fast edge there turned the output pmos on.
-* gp_off is as close to vdd as 3.3 V of gate to drain allows at 3.6 V with out at 0 V, which still lets
-* the output pmos leak about 15 uA at fast_hot, so xmh3 takes that current and out stays low.
+* Without ibias idle rises to cas_n. idle turns the floating source's nmos off, ready then holds gp, biasp
+* and pbias at gp_off, and off pulls gn and out down. ibias returning releases them in the same order, so
+* that nothing pushes gp above gp_off.
+* gp_off is as close to vdd as 3.3 V of gate to drain allows at 3.6 V with out at 0 V, which still lets the
+* output pmos leak about 15 uA at fast_hot, so xmh3 takes that current and out stays low.
 xmd1 idle ibias vss vss sg13_hv_nmos w=6u l=0.6u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; twice the w/l of xm0, trips at 5% of ibias, so the holds meet little residual bias
 xmd2 idle cas_p cas_n cas_n sg13_hv_pmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; weak pull-up, well on cas_n
-xmd5 ibias idle vss vss sg13_hv_nmos w=0.5u l=20u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; at most 7.3 uA (fast_cold), so 10 uA into the pin always wins
 xmd3 ready idle vss vss sg13_hv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; inverter, long against crowbar current on cas_n
 xmd4 ready idle cas_n cas_n sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; inverter, well on cas_n
 xmd6 off ready vss vss sg13_hv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; inverter, long against crowbar current on cas_n

@@ -25,32 +25,6 @@ def free_spot(cell, box, layers, clearance=0.7):
     raise ValueError(f"no free column on {box}")
 
 
-def clear(cell, layer, x0, y0, x1, y1):
-    """True when no shape of the layer reaches into the box."""
-    for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1]):
-        (a0, b0), (a1, b1) = polygon.bounding_box()
-        if a0 < x1 and x0 < a1 and b0 < y1 and y0 < b1:
-            return False
-    return True
-
-
-def climb(cell, box, top, left, clearance=0.7):
-    """Column and height at which a Metal2 bar can rise on Metal3 and go on up on Metal5 from a clear spot."""
-    x = max(box[0] + 0.5, left)
-    while x < box[2] - 0.5:
-        if clear(cell, METAL3, x - clearance, box[1] - clearance, x + clearance, box[3] + clearance):
-            step = box[3] + 1.0
-            while step < box[3] + 8.0:
-                if not clear(cell, METAL3, x - clearance, box[1], x + clearance, step + clearance):
-                    break
-                if clear(cell, METAL4, x - clearance, step - clearance, x + clearance, step + clearance) and \
-                        clear(cell, METAL5, x - clearance, step - clearance, x + clearance, top):
-                    return x, step
-                step += 0.1
-        x += 0.05
-    raise ValueError(f"no clear column on {box}")
-
-
 def core():
     top = gdstk.Cell("aaf_core")
     amplifier, ports = ota.amplifier()
@@ -80,22 +54,6 @@ def core():
     rect(top, METAL5, column - 0.3, middle - 0.3, column + 0.3, crossing + 0.3)
     rect(top, METAL5, column - 0.3, crossing - 0.3, lane + 0.3, crossing + 0.3)
     rect(top, METAL5, lane - 0.3, landing[1], lane + 0.3, crossing + 0.3)
-
-    # ibias rises from the bias bar beside inp and crosses below the strip to its lane
-    bar = ports["ibias"]
-    beside, step = climb(amplifier, bar, strip, column + 1.5)
-    middle = (bar[1] + bar[3]) / 2
-    rect(top, VIA2, beside - 0.095, middle - 0.095, beside + 0.095, middle + 0.095)
-    rect(top, METAL3, beside - 0.2, middle - 0.2, beside + 0.2, step + 0.2)
-    for cut in (VIA3, VIA4):
-        rect(top, cut, beside - 0.095, step - 0.095, beside + 0.095, step + 0.095)
-    rect(top, METAL4, beside - 0.2, step - 0.2, beside + 0.2, step + 0.2)
-    below = strip - 0.75
-    landing = pins["ibias"]
-    lane = (landing[0] + landing[2]) / 2
-    rect(top, METAL5, beside - 0.3, step - 0.3, beside + 0.3, below + 0.3)
-    rect(top, METAL5, beside - 0.3, below - 0.3, lane + 0.3, below + 0.3)
-    rect(top, METAL5, lane - 0.3, landing[1], lane + 0.3, below + 0.3)
 
     # out joins the amplifier's rightmost Metal5
     plate = max((p.bounding_box() for p in amplifier.get_polygons(layer=METAL5[0], datatype=METAL5[1])),

@@ -249,7 +249,7 @@ def tab(cell, net, x0, y0, x1, y1):
 
 # bias-absent sense and holds: four lines of single-finger devices, bottom up, each with a channel above it
 ABSENT = [
-    ("n", "vss", ["xmd5", "xmh3", "xmh4", "xmh1"]),
+    ("n", "vss", ["xmh3", "xmh4", "xmh1"]),
     ("n", "vss", ["xmd1", "xmd3", "xmd6"]),
     ("p", "cas_n", ["xmd2", "xmd4", "xmd7"]),
     ("p", "hold", ["xmh2", "xmh5", "xmh6"]),

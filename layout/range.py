@@ -24,33 +24,21 @@ NMOS = [
     ("xmn1", 2, 0.6),
     ("xmn12", 2, 0.6),
     ("xmn2", 1, 0.6),
+    ("xmcr", 2, 2),
     ("xmn5", 3, 0.6),
     ("xmn6", 3, 0.6),
     ("xmn8", 0.5, 4),
     ("xmn3", 2, 0.6),
-    ("xmn10", 1, 0.6),
+    ("xmn10", 2, 0.6),
     ("xmn11", 1, 0.6),
     ("xmn4", 2, 0.6),
     ("xmn9", 1, 0.6),
-    ("xmse", 2, 0.6),
-    ("xmss", 2.5, 2),
-    ("xmte", 1, 0.6),
-    ("xmts", 0.5, 16),
-    ("xmtd", 1, 0.6),
-    ("xmn13", 1, 0.6),
     ("xmc2h", 0.5, 2),
     ("xmk1", 0.5, 0.6),
     ("xmka", 2, 0.6),
     ("xmkb", 2, 0.6),
-    ("xmn14", 0.5, 2),
-    ("xmn15", 1, 0.6),
-    ("xmn16", 2, 0.6),
 ]
 PMOS = [
-    ("xmp16", 4, 0.5),
-    ("xmp14", 0.5, 2),
-    ("xmp17", 0.5, 4),
-    ("xmp15", 2, 0.5),
     ("xmhl", 0.5, 2),
     ("xmp1", 2, 0.5),
     ("xmp12", 2, 0.5),
@@ -59,11 +47,9 @@ PMOS = [
     ("xmp6", 6, 0.5),
     ("xmp8", 2, 0.5),
     ("xmp3", 0.5, 2),
-    ("xmp10", 2, 0.5),
+    ("xmp10", 4, 0.5),
     ("xmp4", 0.5, 2),
     ("xmp9", 2, 0.5),
-    ("xmtr", 0.5, 1),
-    ("xmp13", 2, 0.5),
 ]
 KEEPER = [("xmkp", 3, 0.5)]
 C1_KEEPER = [("xmk1p", 0.5, 0.5)]
@@ -71,7 +57,6 @@ C1_KEEPER = [("xmk1p", 0.5, 0.5)]
 # delay of the c2 keeper: resistor width, length and capacitor side
 DELAY_RESISTOR = ("xrdl", 0.5, 195)
 DELAY_CAPACITOR = ("xcdl", 14.2)
-TIMER_CAPACITOR = ("xctm", 23.8)
 
 # divider segment width, length, and hold capacitors: side and parts
 # a MIM may hold at most 5625 um2, so the larger ones are drawn as parallel halves of the full length
@@ -116,11 +101,11 @@ def check_sizes(devices):
     p = devices[name][1]
     if abs(p["w"] - w) > 1e-6 or abs(p["l"] - l) > 1e-6:
         wrong.append(f"{name}: drawn w={w} l={l}, circuit {p}")
-    for name, side in (DELAY_CAPACITOR, TIMER_CAPACITOR):
-        p = devices[name][1]
-        if abs(p["w"] - side) > 1e-6 or abs(p["l"] - side) > 1e-6:
-            wrong.append(f"{name}: drawn {side}, circuit {p}")
-    drawn = set(mos) | {DELAY_RESISTOR[0], DELAY_CAPACITOR[0], TIMER_CAPACITOR[0]}
+    name, side = DELAY_CAPACITOR
+    p = devices[name][1]
+    if abs(p["w"] - side) > 1e-6 or abs(p["l"] - side) > 1e-6:
+        wrong.append(f"{name}: drawn {side}, circuit {p}")
+    drawn = set(mos) | {DELAY_RESISTOR[0], DELAY_CAPACITOR[0]}
     wrong += [f"{name}: in the circuit, not drawn" for name in sorted(set(devices) - drawn)]
     if wrong:
         raise ValueError("layout/range.py is out of date with cells/aaf_range.spice:\n" + "\n".join(wrong))
@@ -460,7 +445,7 @@ def aaf_range(strip=None):
     size = side + 1.2
     up = {"inp": k_box[2] + 2.0}
     column = up["inp"] + 3.0 + size + 3.0
-    for net in ("keep2_in", "closing", "vsw", "vlo", "ready"):
+    for net in ("keep2_in", "c2_gate", "vsw", "vlo", "ready"):
         up[net] = column
         column += 1.2
     column += 0.8
@@ -483,14 +468,6 @@ def aaf_range(strip=None):
     kit.via(cell, channel_inp - 0.6, track - 0.3, channel_inp + 0.6, track + 0.3, METAL4, METAL5)
     rect(cell, METAL4, min(p[0] for p in channel.pins["inp"]), track - 0.2, channel_inp, track + 0.2)
     ports["inp"] = (channel_inp - 0.6, track - 0.3, channel_inp + 0.6, track + 0.3)
-
-    # ibias lands from Metal5 left of inp
-    track = channel.track["ibias"]
-    lane = up["inp"] - 2.0
-    xs = [p[0] for p in channel.pins["ibias"]]
-    rect(cell, METAL4, min(xs + [lane]), track - 0.2, max(xs + [lane]), track + 0.2)
-    kit.via(cell, lane - 0.3, track - 0.3, lane + 0.3, track + 0.3, METAL4, METAL5)
-    ports["ibias"] = (lane - 0.3, track - 0.3, lane + 0.3, track + 0.3)
 
     # rails come down as Metal3 from the buses above, and ready beside them
     for net in ("vsw", "vlo", "ready"):
@@ -520,32 +497,9 @@ def aaf_range(strip=None):
     kit.via(cell, spine[0], low, spine[1], low + 2.0, METAL3, METAL5)
     ports["delay_cap"] = (cap_x, cap_y, cap_x + size, cap_y + size)
 
-    # timer capacitor left of the ibias lane, its top plate brought down on Metal5 to its track
-    name, side = TIMER_CAPACITOR
-    timer_size = side + 1.2
-    timer_x = up["inp"] - 4.6
-    timer_right = timer_x - 3.0
-    timer_left = timer_right - timer_size
-    cell.add(gdstk.Reference(kit.pcell("cmim", w=f"{side}u", l=f"{side}u"), (timer_left + 0.6, cap_y + 0.6)))
-    middle = cap_y + timer_size / 2
-    rect(cell, TOPMETAL1, timer_right - 3.0, middle - 1.0, timer_x + 1.0, middle + 1.0)
-    kit.cuts(cell, TOPVIA1, timer_x - 1.0, middle - 1.0, timer_x + 1.0, middle + 1.0)
-    rect(cell, METAL5, timer_x - 0.6, middle - 0.6, timer_x + 0.6, middle + 0.6)
-    track = channel.track["timer"]
-    rect(cell, METAL5, timer_x - 0.3, track - 0.3, timer_x + 0.3, middle)
-    kit.via(cell, timer_x - 0.3, track - 0.3, timer_x + 0.3, track + 0.3, METAL4, METAL5)
-    xs = [p[0] for p in channel.pins["timer"]]
-    rect(cell, METAL4, min(xs + [timer_x]), track - 0.2, max(xs + [timer_x]), track + 0.2)
-
-    # its bottom plate reaches the vss spine on Metal4, through a tab on the left
-    rect(cell, METAL5, timer_left - 2.0, low, timer_left + 0.6, low + 2.0)
-    kit.cuts(cell, VIA4, timer_left - 2.0, low, timer_left - 0.2, low + 2.0)
-    rect(cell, METAL4, timer_left - 2.0, low, spine[1], low + 2.0)
-    ports["timer_cap"] = (timer_left, cap_y, timer_right, cap_y + timer_size)
-
-    # delay resistor lies in the strip, keep2_in on its right head, closing brought back over it
+    # delay resistor lies in the strip, keep2_in on its right head, c2_gate brought back over it
     name, width, length = DELAY_RESISTOR
-    strip = max(strip or 0, cap_y + size + 2.0, cap_y + timer_size + 2.0)
+    strip = max(strip or 0, cap_y + size + 2.0)
     resistor = kit.pcell("rppd", w=f"{width}u", l=f"{length}u", b=0)
     head = keep_x - 0.28
     cell.add(gdstk.Reference(resistor, (head, strip), rotation=math.pi / 2))
@@ -556,19 +510,19 @@ def aaf_range(strip=None):
         for layer in (METAL2, METAL3):
             rect(cell, layer, box[0] - 0.1, box[1], box[2] + 0.1, box[3])
         kit.cuts(cell, VIA2, box[0] - 0.1, box[1], box[2] + 0.1, box[3])
-    for net in ("keep2_in", "closing"):
+    for net in ("keep2_in", "c2_gate"):
         track = channel.track[net]
         xs = [p[0] for p in channel.pins[net]]
         rect(cell, METAL4, min(xs), track - 0.2, up[net] + STUB / 2, track + 0.2)
         kit.via(cell, up[net] - STUB / 2, track - 0.2, up[net] + STUB / 2, track + 0.2, METAL3, METAL4)
     rect(cell, METAL3, keep_x - STUB / 2, channel.track["keep2_in"] - 0.2, keep_x + STUB / 2, strip + width)
     back = strip + width + 1.2
-    closing_x = up["closing"]
+    c2_x = up["c2_gate"]
     kit.via(cell, left[0] - 0.05, back - 0.2, left[2] + 0.05, back + 0.2, METAL3, METAL4)
     rect(cell, METAL3, left[0], left[1], left[2], back + 0.2)
-    rect(cell, METAL4, left[0] - 0.05, back - 0.2, closing_x + STUB / 2, back + 0.2)
-    kit.via(cell, closing_x - STUB / 2, back - 0.2, closing_x + STUB / 2, back + 0.2, METAL3, METAL4)
-    rect(cell, METAL3, closing_x - STUB / 2, channel.track["closing"] - 0.2, closing_x + STUB / 2, back + 0.2)
+    rect(cell, METAL4, left[0] - 0.05, back - 0.2, c2_x + STUB / 2, back + 0.2)
+    kit.via(cell, c2_x - STUB / 2, back - 0.2, c2_x + STUB / 2, back + 0.2, METAL3, METAL4)
+    rect(cell, METAL3, c2_x - STUB / 2, channel.track["c2_gate"] - 0.2, c2_x + STUB / 2, back + 0.2)
     ports["strip_top"] = (0, back + 0.2, spine[1], back + 0.2)
     return cell, ports
 
