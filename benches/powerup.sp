@@ -20,7 +20,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save v(in) i(vdd) v(fast) v(ibias) v(out) v(vdd) v(xdut.c1s) v(xdut.c2s) v(xdut.x) v(xdut.xcore.ready) v(xdut.xcore.vlo) v(xdut.xcore.vsw) v(xdut.xcore.xota_biasn) v(xdut.xcore.xota_biasp) v(xdut.xcore.xota_gn) v(xdut.xcore.xota_gp) v(xdut.xcore.xota_tail) v(xdut.xcore.xota_xbias_biasp_low) v(xdut.xcore.xota_xbias_cas_n) v(xdut.xcore.xota_xbias_cas_p) v(xdut.xcore.xota_xbias_cascode) v(xdut.xcore.xota_xbias_hold) v(xdut.xcore.xota_xbias_idle) v(xdut.xcore.xota_xbias_off) v(xdut.xcore.xota_xbias_pbias) v(xdut.xcore.xota_xbias_pquiet) v(xdut.xcore.xota_xbias_quiet_low) v(xdut.xcore.xota_xbias_sink) v(xdut.xcore.xota_xbias_sink_high) v(xdut.xcore.xota_xinput_mirror) v(xdut.xcore.xota_xoutput_stackn) v(xdut.xcore.xota_xoutput_stackp) v(xdut.xcore.xrange_c2_gate) v(xdut.xcore.xrange_c2_mid) v(xdut.xcore.xrange_c2a_gate) v(xdut.xcore.xrange_c2a_low) v(xdut.xcore.xrange_fast_b) v(xdut.xcore.xrange_fast_n) v(xdut.xcore.xrange_keep2_gate) v(xdut.xcore.xrange_keep2_in) v(xdut.xcore.xrange_keep2_mid) v(xdut.xcore.xrange_keep2_pgate) v(xdut.xcore.xrange_nand_mid) v(xdut.xcore.xrange_rx) v(xdut.xcore.xrange_tg_ngate) v(xdut.xcore.xrange_tg_pgate) v(xdut.y) v(xdut.xcore.xota.biasn) v(xdut.xcore.xota.biasp) v(xdut.xcore.xota.gn) v(xdut.xcore.xota.gp) v(xdut.xcore.xota.tail) v(xdut.xcore.xota.xbias.biasp_low) v(xdut.xcore.xota.xbias.cas_n) v(xdut.xcore.xota.xbias.cas_p) v(xdut.xcore.xota.xbias.cascode) v(xdut.xcore.xota.xbias.hold) v(xdut.xcore.xota.xbias.idle) v(xdut.xcore.xota.xbias.off) v(xdut.xcore.xota.xbias.pbias) v(xdut.xcore.xota.xbias.pquiet) v(xdut.xcore.xota.xbias.quiet_low) v(xdut.xcore.xota.xbias.sink) v(xdut.xcore.xota.xbias.sink_high) v(xdut.xcore.xota.xinput.mirror) v(xdut.xcore.xota.xoutput.stackn) v(xdut.xcore.xota.xoutput.stackp) v(xdut.xcore.xrange.c2_gate) v(xdut.xcore.xrange.c2_mid) v(xdut.xcore.xrange.c2a_gate) v(xdut.xcore.xrange.c2a_low) v(xdut.xcore.xrange.fast_b) v(xdut.xcore.xrange.fast_n) v(xdut.xcore.xrange.keep2_gate) v(xdut.xcore.xrange.keep2_in) v(xdut.xcore.xrange.keep2_mid) v(xdut.xcore.xrange.keep2_pgate) v(xdut.xcore.xrange.nand_mid) v(xdut.xcore.xrange.rx) v(xdut.xcore.xrange.tg_ngate) v(xdut.xcore.xrange.tg_pgate)
+save v(in) i(vdd) v(fast) v(ibias) v(out) v(vdd) v(xdut.c1s) v(xdut.c2s) v(xdut.x) v(xdut.xcore.off) v(xdut.xcore.vlo) v(xdut.xcore.vsw) v(xdut.xcore.xota_biasn) v(xdut.xcore.xota_biasp) v(xdut.xcore.xota_gn) v(xdut.xcore.xota_gp) v(xdut.xcore.xota_ready) v(xdut.xcore.xota_tail) v(xdut.xcore.xota_xbias_biasp_low) v(xdut.xcore.xota_xbias_cas_n) v(xdut.xcore.xota_xbias_cas_p) v(xdut.xcore.xota_xbias_cascode) v(xdut.xcore.xota_xbias_hold) v(xdut.xcore.xota_xbias_idle) v(xdut.xcore.xota_xbias_pbias) v(xdut.xcore.xota_xbias_pquiet) v(xdut.xcore.xota_xbias_quiet_low) v(xdut.xcore.xota_xbias_sink) v(xdut.xcore.xota_xbias_sink_high) v(xdut.xcore.xota_xinput_mirror) v(xdut.xcore.xota_xoutput_stackn) v(xdut.xcore.xota_xoutput_stackp) v(xdut.xcore.xrange_c2_gate) v(xdut.xcore.xrange_c2_mid) v(xdut.xcore.xrange_c2a_gate) v(xdut.xcore.xrange_c2a_low) v(xdut.xcore.xrange_fast_b) v(xdut.xcore.xrange_fast_n) v(xdut.xcore.xrange_keep2_gate) v(xdut.xcore.xrange_keep2_in) v(xdut.xcore.xrange_keep2_mid) v(xdut.xcore.xrange_keep2_pgate) v(xdut.xcore.xrange_rx) v(xdut.xcore.xrange_rx_gate) v(xdut.xcore.xrange_tg_ngate) v(xdut.xcore.xrange_tg_pgate) v(xdut.y) v(xdut.xcore.xota.biasn) v(xdut.xcore.xota.biasp) v(xdut.xcore.xota.gn) v(xdut.xcore.xota.gp) v(xdut.xcore.xota.ready) v(xdut.xcore.xota.tail) v(xdut.xcore.xota.xbias.biasp_low) v(xdut.xcore.xota.xbias.cas_n) v(xdut.xcore.xota.xbias.cas_p) v(xdut.xcore.xota.xbias.cascode) v(xdut.xcore.xota.xbias.hold) v(xdut.xcore.xota.xbias.idle) v(xdut.xcore.xota.xbias.pbias) v(xdut.xcore.xota.xbias.pquiet) v(xdut.xcore.xota.xbias.quiet_low) v(xdut.xcore.xota.xbias.sink) v(xdut.xcore.xota.xbias.sink_high) v(xdut.xcore.xota.xinput.mirror) v(xdut.xcore.xota.xoutput.stackn) v(xdut.xcore.xota.xoutput.stackp) v(xdut.xcore.xrange.c2_gate) v(xdut.xcore.xrange.c2_mid) v(xdut.xcore.xrange.c2a_gate) v(xdut.xcore.xrange.c2a_low) v(xdut.xcore.xrange.fast_b) v(xdut.xcore.xrange.fast_n) v(xdut.xcore.xrange.keep2_gate) v(xdut.xcore.xrange.keep2_in) v(xdut.xcore.xrange.keep2_mid) v(xdut.xcore.xrange.keep2_pgate) v(xdut.xcore.xrange.rx) v(xdut.xcore.xrange.rx_gate) v(xdut.xcore.xrange.tg_ngate) v(xdut.xcore.xrange.tg_pgate)
 
 echo "absent before_bias 15e-6 20e-6" > bias_windows.txt
 echo "absent bias_removed 55e-6 60e-6" >> bias_windows.txt
@@ -31,9 +31,9 @@ echo "return bias_restored 61e-6 84e-6 5e-3" >> bias_windows.txt
 tran 20n 84u 0 20n
 wrdata bias_low.dat v(in) v(out) i(vdd)
 if length(v(xdut.xcore.xota_gn)) > 0
-  wrdata gates_low.dat v(fast) v(ibias) v(out) v(vdd) v(xdut.c1s) v(xdut.c2s) v(xdut.x) v(xdut.xcore.ready) v(xdut.xcore.vlo) v(xdut.xcore.vsw) v(xdut.xcore.xota_biasn) v(xdut.xcore.xota_biasp) v(xdut.xcore.xota_gn) v(xdut.xcore.xota_gp) v(xdut.xcore.xota_tail) v(xdut.xcore.xota_xbias_biasp_low) v(xdut.xcore.xota_xbias_cas_n) v(xdut.xcore.xota_xbias_cas_p) v(xdut.xcore.xota_xbias_cascode) v(xdut.xcore.xota_xbias_hold) v(xdut.xcore.xota_xbias_idle) v(xdut.xcore.xota_xbias_off) v(xdut.xcore.xota_xbias_pbias) v(xdut.xcore.xota_xbias_pquiet) v(xdut.xcore.xota_xbias_quiet_low) v(xdut.xcore.xota_xbias_sink) v(xdut.xcore.xota_xbias_sink_high) v(xdut.xcore.xota_xinput_mirror) v(xdut.xcore.xota_xoutput_stackn) v(xdut.xcore.xota_xoutput_stackp) v(xdut.xcore.xrange_c2_gate) v(xdut.xcore.xrange_c2_mid) v(xdut.xcore.xrange_c2a_gate) v(xdut.xcore.xrange_c2a_low) v(xdut.xcore.xrange_fast_b) v(xdut.xcore.xrange_fast_n) v(xdut.xcore.xrange_keep2_gate) v(xdut.xcore.xrange_keep2_in) v(xdut.xcore.xrange_keep2_mid) v(xdut.xcore.xrange_keep2_pgate) v(xdut.xcore.xrange_nand_mid) v(xdut.xcore.xrange_rx) v(xdut.xcore.xrange_tg_ngate) v(xdut.xcore.xrange_tg_pgate) v(xdut.y)
+  wrdata gates_low.dat v(fast) v(ibias) v(out) v(vdd) v(xdut.c1s) v(xdut.c2s) v(xdut.x) v(xdut.xcore.off) v(xdut.xcore.vlo) v(xdut.xcore.vsw) v(xdut.xcore.xota_biasn) v(xdut.xcore.xota_biasp) v(xdut.xcore.xota_gn) v(xdut.xcore.xota_gp) v(xdut.xcore.xota_ready) v(xdut.xcore.xota_tail) v(xdut.xcore.xota_xbias_biasp_low) v(xdut.xcore.xota_xbias_cas_n) v(xdut.xcore.xota_xbias_cas_p) v(xdut.xcore.xota_xbias_cascode) v(xdut.xcore.xota_xbias_hold) v(xdut.xcore.xota_xbias_idle) v(xdut.xcore.xota_xbias_pbias) v(xdut.xcore.xota_xbias_pquiet) v(xdut.xcore.xota_xbias_quiet_low) v(xdut.xcore.xota_xbias_sink) v(xdut.xcore.xota_xbias_sink_high) v(xdut.xcore.xota_xinput_mirror) v(xdut.xcore.xota_xoutput_stackn) v(xdut.xcore.xota_xoutput_stackp) v(xdut.xcore.xrange_c2_gate) v(xdut.xcore.xrange_c2_mid) v(xdut.xcore.xrange_c2a_gate) v(xdut.xcore.xrange_c2a_low) v(xdut.xcore.xrange_fast_b) v(xdut.xcore.xrange_fast_n) v(xdut.xcore.xrange_keep2_gate) v(xdut.xcore.xrange_keep2_in) v(xdut.xcore.xrange_keep2_mid) v(xdut.xcore.xrange_keep2_pgate) v(xdut.xcore.xrange_rx) v(xdut.xcore.xrange_rx_gate) v(xdut.xcore.xrange_tg_ngate) v(xdut.xcore.xrange_tg_pgate) v(xdut.y)
 else
-  wrdata gates_low.dat v(fast) v(ibias) v(out) v(vdd) v(xdut.c1s) v(xdut.c2s) v(xdut.x) v(xdut.xcore.ready) v(xdut.xcore.vlo) v(xdut.xcore.vsw) v(xdut.xcore.xota.biasn) v(xdut.xcore.xota.biasp) v(xdut.xcore.xota.gn) v(xdut.xcore.xota.gp) v(xdut.xcore.xota.tail) v(xdut.xcore.xota.xbias.biasp_low) v(xdut.xcore.xota.xbias.cas_n) v(xdut.xcore.xota.xbias.cas_p) v(xdut.xcore.xota.xbias.cascode) v(xdut.xcore.xota.xbias.hold) v(xdut.xcore.xota.xbias.idle) v(xdut.xcore.xota.xbias.off) v(xdut.xcore.xota.xbias.pbias) v(xdut.xcore.xota.xbias.pquiet) v(xdut.xcore.xota.xbias.quiet_low) v(xdut.xcore.xota.xbias.sink) v(xdut.xcore.xota.xbias.sink_high) v(xdut.xcore.xota.xinput.mirror) v(xdut.xcore.xota.xoutput.stackn) v(xdut.xcore.xota.xoutput.stackp) v(xdut.xcore.xrange.c2_gate) v(xdut.xcore.xrange.c2_mid) v(xdut.xcore.xrange.c2a_gate) v(xdut.xcore.xrange.c2a_low) v(xdut.xcore.xrange.fast_b) v(xdut.xcore.xrange.fast_n) v(xdut.xcore.xrange.keep2_gate) v(xdut.xcore.xrange.keep2_in) v(xdut.xcore.xrange.keep2_mid) v(xdut.xcore.xrange.keep2_pgate) v(xdut.xcore.xrange.nand_mid) v(xdut.xcore.xrange.rx) v(xdut.xcore.xrange.tg_ngate) v(xdut.xcore.xrange.tg_pgate) v(xdut.y)
+  wrdata gates_low.dat v(fast) v(ibias) v(out) v(vdd) v(xdut.c1s) v(xdut.c2s) v(xdut.x) v(xdut.xcore.off) v(xdut.xcore.vlo) v(xdut.xcore.vsw) v(xdut.xcore.xota.biasn) v(xdut.xcore.xota.biasp) v(xdut.xcore.xota.gn) v(xdut.xcore.xota.gp) v(xdut.xcore.xota.ready) v(xdut.xcore.xota.tail) v(xdut.xcore.xota.xbias.biasp_low) v(xdut.xcore.xota.xbias.cas_n) v(xdut.xcore.xota.xbias.cas_p) v(xdut.xcore.xota.xbias.cascode) v(xdut.xcore.xota.xbias.hold) v(xdut.xcore.xota.xbias.idle) v(xdut.xcore.xota.xbias.pbias) v(xdut.xcore.xota.xbias.pquiet) v(xdut.xcore.xota.xbias.quiet_low) v(xdut.xcore.xota.xbias.sink) v(xdut.xcore.xota.xbias.sink_high) v(xdut.xcore.xota.xinput.mirror) v(xdut.xcore.xota.xoutput.stackn) v(xdut.xcore.xota.xoutput.stackp) v(xdut.xcore.xrange.c2_gate) v(xdut.xcore.xrange.c2_mid) v(xdut.xcore.xrange.c2a_gate) v(xdut.xcore.xrange.c2a_low) v(xdut.xcore.xrange.fast_b) v(xdut.xcore.xrange.fast_n) v(xdut.xcore.xrange.keep2_gate) v(xdut.xcore.xrange.keep2_in) v(xdut.xcore.xrange.keep2_mid) v(xdut.xcore.xrange.keep2_pgate) v(xdut.xcore.xrange.rx) v(xdut.xcore.xrange.rx_gate) v(xdut.xcore.xrange.tg_ngate) v(xdut.xcore.xrange.tg_pgate) v(xdut.y)
 end
 meas tran c1s_min min v(xdut.c1s)
 meas tran c2s_min min v(xdut.c2s)
@@ -49,9 +49,9 @@ alter vin dc=1.6
 tran 20n 84u 0 20n
 wrdata bias_high.dat v(in) v(out) i(vdd)
 if length(v(xdut.xcore.xota_gn)) > 0
-  wrdata gates_high.dat v(fast) v(ibias) v(out) v(vdd) v(xdut.c1s) v(xdut.c2s) v(xdut.x) v(xdut.xcore.ready) v(xdut.xcore.vlo) v(xdut.xcore.vsw) v(xdut.xcore.xota_biasn) v(xdut.xcore.xota_biasp) v(xdut.xcore.xota_gn) v(xdut.xcore.xota_gp) v(xdut.xcore.xota_tail) v(xdut.xcore.xota_xbias_biasp_low) v(xdut.xcore.xota_xbias_cas_n) v(xdut.xcore.xota_xbias_cas_p) v(xdut.xcore.xota_xbias_cascode) v(xdut.xcore.xota_xbias_hold) v(xdut.xcore.xota_xbias_idle) v(xdut.xcore.xota_xbias_off) v(xdut.xcore.xota_xbias_pbias) v(xdut.xcore.xota_xbias_pquiet) v(xdut.xcore.xota_xbias_quiet_low) v(xdut.xcore.xota_xbias_sink) v(xdut.xcore.xota_xbias_sink_high) v(xdut.xcore.xota_xinput_mirror) v(xdut.xcore.xota_xoutput_stackn) v(xdut.xcore.xota_xoutput_stackp) v(xdut.xcore.xrange_c2_gate) v(xdut.xcore.xrange_c2_mid) v(xdut.xcore.xrange_c2a_gate) v(xdut.xcore.xrange_c2a_low) v(xdut.xcore.xrange_fast_b) v(xdut.xcore.xrange_fast_n) v(xdut.xcore.xrange_keep2_gate) v(xdut.xcore.xrange_keep2_in) v(xdut.xcore.xrange_keep2_mid) v(xdut.xcore.xrange_keep2_pgate) v(xdut.xcore.xrange_nand_mid) v(xdut.xcore.xrange_rx) v(xdut.xcore.xrange_tg_ngate) v(xdut.xcore.xrange_tg_pgate) v(xdut.y)
+  wrdata gates_high.dat v(fast) v(ibias) v(out) v(vdd) v(xdut.c1s) v(xdut.c2s) v(xdut.x) v(xdut.xcore.off) v(xdut.xcore.vlo) v(xdut.xcore.vsw) v(xdut.xcore.xota_biasn) v(xdut.xcore.xota_biasp) v(xdut.xcore.xota_gn) v(xdut.xcore.xota_gp) v(xdut.xcore.xota_ready) v(xdut.xcore.xota_tail) v(xdut.xcore.xota_xbias_biasp_low) v(xdut.xcore.xota_xbias_cas_n) v(xdut.xcore.xota_xbias_cas_p) v(xdut.xcore.xota_xbias_cascode) v(xdut.xcore.xota_xbias_hold) v(xdut.xcore.xota_xbias_idle) v(xdut.xcore.xota_xbias_pbias) v(xdut.xcore.xota_xbias_pquiet) v(xdut.xcore.xota_xbias_quiet_low) v(xdut.xcore.xota_xbias_sink) v(xdut.xcore.xota_xbias_sink_high) v(xdut.xcore.xota_xinput_mirror) v(xdut.xcore.xota_xoutput_stackn) v(xdut.xcore.xota_xoutput_stackp) v(xdut.xcore.xrange_c2_gate) v(xdut.xcore.xrange_c2_mid) v(xdut.xcore.xrange_c2a_gate) v(xdut.xcore.xrange_c2a_low) v(xdut.xcore.xrange_fast_b) v(xdut.xcore.xrange_fast_n) v(xdut.xcore.xrange_keep2_gate) v(xdut.xcore.xrange_keep2_in) v(xdut.xcore.xrange_keep2_mid) v(xdut.xcore.xrange_keep2_pgate) v(xdut.xcore.xrange_rx) v(xdut.xcore.xrange_rx_gate) v(xdut.xcore.xrange_tg_ngate) v(xdut.xcore.xrange_tg_pgate) v(xdut.y)
 else
-  wrdata gates_high.dat v(fast) v(ibias) v(out) v(vdd) v(xdut.c1s) v(xdut.c2s) v(xdut.x) v(xdut.xcore.ready) v(xdut.xcore.vlo) v(xdut.xcore.vsw) v(xdut.xcore.xota.biasn) v(xdut.xcore.xota.biasp) v(xdut.xcore.xota.gn) v(xdut.xcore.xota.gp) v(xdut.xcore.xota.tail) v(xdut.xcore.xota.xbias.biasp_low) v(xdut.xcore.xota.xbias.cas_n) v(xdut.xcore.xota.xbias.cas_p) v(xdut.xcore.xota.xbias.cascode) v(xdut.xcore.xota.xbias.hold) v(xdut.xcore.xota.xbias.idle) v(xdut.xcore.xota.xbias.off) v(xdut.xcore.xota.xbias.pbias) v(xdut.xcore.xota.xbias.pquiet) v(xdut.xcore.xota.xbias.quiet_low) v(xdut.xcore.xota.xbias.sink) v(xdut.xcore.xota.xbias.sink_high) v(xdut.xcore.xota.xinput.mirror) v(xdut.xcore.xota.xoutput.stackn) v(xdut.xcore.xota.xoutput.stackp) v(xdut.xcore.xrange.c2_gate) v(xdut.xcore.xrange.c2_mid) v(xdut.xcore.xrange.c2a_gate) v(xdut.xcore.xrange.c2a_low) v(xdut.xcore.xrange.fast_b) v(xdut.xcore.xrange.fast_n) v(xdut.xcore.xrange.keep2_gate) v(xdut.xcore.xrange.keep2_in) v(xdut.xcore.xrange.keep2_mid) v(xdut.xcore.xrange.keep2_pgate) v(xdut.xcore.xrange.nand_mid) v(xdut.xcore.xrange.rx) v(xdut.xcore.xrange.tg_ngate) v(xdut.xcore.xrange.tg_pgate) v(xdut.y)
+  wrdata gates_high.dat v(fast) v(ibias) v(out) v(vdd) v(xdut.c1s) v(xdut.c2s) v(xdut.x) v(xdut.xcore.off) v(xdut.xcore.vlo) v(xdut.xcore.vsw) v(xdut.xcore.xota.biasn) v(xdut.xcore.xota.biasp) v(xdut.xcore.xota.gn) v(xdut.xcore.xota.gp) v(xdut.xcore.xota.ready) v(xdut.xcore.xota.tail) v(xdut.xcore.xota.xbias.biasp_low) v(xdut.xcore.xota.xbias.cas_n) v(xdut.xcore.xota.xbias.cas_p) v(xdut.xcore.xota.xbias.cascode) v(xdut.xcore.xota.xbias.hold) v(xdut.xcore.xota.xbias.idle) v(xdut.xcore.xota.xbias.pbias) v(xdut.xcore.xota.xbias.pquiet) v(xdut.xcore.xota.xbias.quiet_low) v(xdut.xcore.xota.xbias.sink) v(xdut.xcore.xota.xbias.sink_high) v(xdut.xcore.xota.xinput.mirror) v(xdut.xcore.xota.xoutput.stackn) v(xdut.xcore.xota.xoutput.stackp) v(xdut.xcore.xrange.c2_gate) v(xdut.xcore.xrange.c2_mid) v(xdut.xcore.xrange.c2a_gate) v(xdut.xcore.xrange.c2a_low) v(xdut.xcore.xrange.fast_b) v(xdut.xcore.xrange.fast_n) v(xdut.xcore.xrange.keep2_gate) v(xdut.xcore.xrange.keep2_in) v(xdut.xcore.xrange.keep2_mid) v(xdut.xcore.xrange.keep2_pgate) v(xdut.xcore.xrange.rx) v(xdut.xcore.xrange.rx_gate) v(xdut.xcore.xrange.tg_ngate) v(xdut.xcore.xrange.tg_pgate) v(xdut.y)
 end
 meas tran c1s_min min v(xdut.c1s)
 meas tran c2s_min min v(xdut.c2s)

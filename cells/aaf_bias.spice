@@ -1,4 +1,4 @@
-.subckt aaf_bias vdd vss ibias tail gp gn biasn biasp out ready
+.subckt aaf_bias vdd vss ibias tail gp gn biasn biasp out ready off
 
 * reference
 xm0 ibias ibias vss vss sg13_hv_nmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u ; the pin, 10 uA

@@ -1,21 +1,20 @@
-.subckt aaf_range vss x inp out c1s c2s fast vsw vlo ready
+.subckt aaf_range vss x inp out c1s c2s fast vsw vlo off
 
-* receiver of fast, gated by ready
+* receiver of fast
 * xmhl restores rx from vsw minus a threshold to vsw. It is the one device that another overdrives, and only
-* while fast falls, so it carries no current at rest in either range. With ready low the nand holds fast_n
-* high, so the block sits in its slow-range configuration with both keepers open.
-xmrx rx vsw fast vss sg13_hv_nmos w=2u l=0.6u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; keeps fast off every gate oxide
+* while fast falls, so it carries no current at rest in either range. Without ibias off takes xmrx's gate
+* to vlo and pulls rx low, so the block sits in its slow-range configuration with both keepers open. The
+* gating stays out of the logic chain: gated there, it cost the operating point its convergence at the
+* cold corners.
+xmrx rx rx_gate fast vss sg13_hv_nmos w=2u l=0.6u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; keeps fast off every gate oxide
+xmrd rx off vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; rx low without ibias
+xmn19 rx_gate off vlo vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; vlo, not vss, with fast at vdd
+xmp19 rx_gate off vsw vsw sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; vsw with ibias present, as before
 xmhl rx fast_n vsw vsw sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; level restorer, 40 times weaker than xmrx
-xmn1 nand_mid rx vss vss sg13_hv_nmos w=2u l=0.6u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; nand, series pair twice as wide
-xmn12 fast_n ready nand_mid vss sg13_hv_nmos w=2u l=0.6u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; nand, ready on top so that its fall leaves nand_mid low
-xmp1 fast_n rx vsw vsw sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; nand
-xmp12 fast_n ready vsw vsw sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; nand, off with ready at 0.9 vdd
+xmn1 fast_n rx vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; logic inverter
+xmp1 fast_n rx vsw vsw sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; logic inverter
 xmn2 fast_b fast_n vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; logic inverter
 xmp2 fast_b fast_n vsw vsw sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; logic inverter
-
-* When ready falls with fast high, fast_n rises and xmhl lets go of rx, which then floats. The rising edge
-* coupled rx 0.3 V above vsw, 3.40 V at 3.6 V, so rx carries a gate capacitance against vss.
-xmcr vss rx vss vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; about 9 fF
 
 * c1 switch drivers, vlo to vsw
 xmn5 tg_ngate fast_b vlo vss sg13_hv_nmos w=3u l=0.6u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; edges of a few ns on xmtn
@@ -26,8 +25,8 @@ xmp6 tg_pgate fast_n vsw vsw sg13_hv_pmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=
 * c2 switch drivers
 * The c2s side of the switch opens first and slowly, then the vss side, so that the channel
 * charge leaves through vss and not through Y.
-xmn8 c2a_gate fast_b vlo vss sg13_hv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; long, for a slow opening of xmc2a
-xmp8 c2a_gate fast_b vsw vsw sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; fast closing
+xmn8 c2a_gate rx vlo vss sg13_hv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; long, for a slow opening of xmc2a
+xmp8 c2a_gate rx vsw vsw sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; fast closing
 xmn3 c2a_low c2a_gate vss vss sg13_hv_nmos w=2u l=0.6u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; skewed, trips near the threshold of xmc2a
 xmp3 c2a_low c2a_gate vsw vsw sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; skewed, trips near the threshold of xmc2a
 xmn10 c2_gate c2a_low vss vss sg13_hv_nmos w=2u l=0.6u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; opens xmc2b once xmc2a is off

@@ -77,14 +77,14 @@ def core():
     for net in ("vsw", "vlo"):
         riser(pins[net], net)
 
-    # ready from the amplifier's bias block over the gap to the range block, below the strip
-    source, sink = ports.pop("ready"), pins["ready"]
-    level = height + 0.4
-    rect(top, METAL3, source[0], source[1], source[2], level + 0.2)
-    rect(top, METAL3, sink[0], sink[1], sink[2], level + 0.2)
-    kit.via(top, source[0], level - 0.2, source[2], level + 0.2, METAL3, METAL4)
-    kit.via(top, sink[0], level - 0.2, sink[2], level + 0.2, METAL3, METAL4)
-    rect(top, METAL4, source[0], level - 0.2, sink[2], level + 0.2)
+    # off from the amplifier's bias block over the gap to the range block, below the strip
+    for net, level in (("off", height + 0.6),):
+        source, sink = ports.pop(net), pins[net]
+        rect(top, METAL3, source[0], source[1], source[2], level + 0.2)
+        rect(top, METAL3, sink[0], sink[1], sink[2], level + 0.2)
+        kit.via(top, source[0], level - 0.2, source[2], level + 0.2, METAL3, METAL4)
+        kit.via(top, sink[0], level - 0.2, sink[2], level + 0.2, METAL3, METAL4)
+        rect(top, METAL4, source[0], level - 0.2, sink[2], level + 0.2)
     riser(pins["vss_spine"], "vss")
     vdd = ports["vdd"]
     kit.cuts(top, VIA2, vdd[0], vdd[1], vdd[2], vdd[3])

@@ -591,13 +591,13 @@ def amplifier():
     wire(cell, "vss", METAL2, column + 0.6, 2.0, risers["vss"] + 0.3, 3.0)
     kit.cuts(cell, VIA2, risers["vss"] - 0.2, 2.0, risers["vss"] + 0.2, 3.0)
     landings["vss"] = 2.2
-    ready_top = max(p3.box[3], block_top) + 0.5
-    landings["ready"] = ready_top
+    port_top = max(p3.box[3], block_top) + 0.5
+    landings["off"] = port_top
     for net, x in risers.items():
         ys = list(tracks[net])
         if net in landings:
             ys.append(landings[net])
-            if net not in ("vss", "ready"):
+            if net not in ("vss", "off"):
                 kit.via(cell, x - 0.2, landings[net] - 0.2, x + 0.2, landings[net] + 0.2, METAL3, METAL4)
         wire(cell, net, METAL3, x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
 
@@ -617,10 +617,10 @@ def amplifier():
         "inp": pair.gate["inp"],
         "inn": pair.gate["inn"],
         "out": outs[0],
-        "ready": (risers["ready"] - 0.2, ready_top - 0.4, risers["ready"] + 0.2, ready_top),
+        "off": (risers["off"] - 0.2, port_top - 0.4, risers["off"] + 0.2, port_top),
     }
     for name, box in ports.items():
-        kit.label(cell, name, *box, layer=METAL3 if name == "ready" else METAL2)
+        kit.label(cell, name, *box, layer=METAL3 if name == "off" else METAL2)
     return cell, ports
 
 

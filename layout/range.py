@@ -21,10 +21,10 @@ SWITCHES = {
 # logic and keepers, one finger each, left to right: width, length
 NMOS = [
     ("xmrx", 2, 0.6),
-    ("xmn1", 2, 0.6),
-    ("xmn12", 2, 0.6),
+    ("xmrd", 1, 0.6),
+    ("xmn19", 1, 0.6),
+    ("xmn1", 1, 0.6),
     ("xmn2", 1, 0.6),
-    ("xmcr", 2, 2),
     ("xmn5", 3, 0.6),
     ("xmn6", 3, 0.6),
     ("xmn8", 0.5, 4),
@@ -39,9 +39,9 @@ NMOS = [
     ("xmkb", 2, 0.6),
 ]
 PMOS = [
+    ("xmp19", 1, 0.5),
     ("xmhl", 0.5, 2),
     ("xmp1", 2, 0.5),
-    ("xmp12", 2, 0.5),
     ("xmp2", 2, 0.5),
     ("xmp5", 6, 0.5),
     ("xmp6", 6, 0.5),
@@ -445,7 +445,7 @@ def aaf_range(strip=None):
     size = side + 1.2
     up = {"inp": k_box[2] + 2.0}
     column = up["inp"] + 3.0 + size + 3.0
-    for net in ("keep2_in", "c2_gate", "vsw", "vlo", "ready"):
+    for net in ("keep2_in", "c2_gate", "vsw", "vlo", "off"):
         up[net] = column
         column += 1.2
     column += 0.8
@@ -469,8 +469,8 @@ def aaf_range(strip=None):
     rect(cell, METAL4, min(p[0] for p in channel.pins["inp"]), track - 0.2, channel_inp, track + 0.2)
     ports["inp"] = (channel_inp - 0.6, track - 0.3, channel_inp + 0.6, track + 0.3)
 
-    # rails come down as Metal3 from the buses above, and ready beside them
-    for net in ("vsw", "vlo", "ready"):
+    # rails come down as Metal3 from the buses above, and off beside them
+    for net in ("vsw", "vlo", "off"):
         track = channel.track[net]
         xs = [p[0] for p in channel.pins[net]]
         rect(cell, METAL4, min(xs), track - 0.2, up[net], track + 0.2)
