@@ -48,9 +48,9 @@ xm13 sink sink vss vss sg13_hv_nmos w=5.5u l=4u ng=1 ad=1.87p as=1.87p pd=11.68u
 xm6 gn sink vss vss sg13_hv_nmos w=5.5u l=4u ng=1 ad=1.87p as=1.87p pd=11.68u ps=11.68u ; 10 uA
 
 * bias-absent state
-* Without ibias idle rises to cas_n. idle turns the floating source's nmos off, ready then holds gp, biasp
-* and pbias at gp_off, and off pulls gn and out down. ibias returning releases them in the same order, so
-* that nothing pushes gp above gp_off.
+* Without ibias idle rises to cas_n, ready falls and holds gp, biasp, pbias and pquiet at gp_off, and then
+* off pulls gn, biasn and out down. ibias returning releases them in the opposite order, and with pquiet
+* held nothing pushes gp above gp_off meanwhile.
 * gp_off is as close to vdd as 3.3 V of gate to drain allows at 3.6 V with out at 0 V, which still lets the
 * output pmos leak about 15 uA at fast_hot, so xmh3 takes that current and out stays low.
 xmd1 idle ibias vss vss sg13_hv_nmos w=6u l=0.6u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; twice the w/l of xm0, trips at 5% of ibias, so the holds meet little residual bias
@@ -66,9 +66,10 @@ xmd7 off ready cas_n cas_n sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.
 xrh gp_off hold vss rppd w=0.5u l=77u b=0 ; 40 kohm unit of the divider
 xmh2 gp ready hold hold sg13_hv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; output pmos off, well on hold
 xmh6 pbias ready hold hold sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; tail off, xm11 within 3.3 V of biasn
+xmh7 pquiet ready hold hold sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; xm10 off, so gp stays at gp_off as ibias returns
 xmh5 biasp ready hold hold sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; floating source pmos off
 xmh1 gn off vss vss sg13_hv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; output nmos off
-xmh4 biasn idle vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; floating source nmos off
+xmh4 biasn off vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; floating source nmos off
 xmh3 out off vss vss sg13_hv_nmos w=4u l=0.6u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 20 uA at under 10 mV
 
 .ends aaf_bias

@@ -252,7 +252,7 @@ ABSENT = [
     ("n", "vss", ["xmh3", "xmh4", "xmh1"]),
     ("n", "vss", ["xmd1", "xmd3", "xmd6"]),
     ("p", "cas_n", ["xmd2", "xmd4", "xmd7"]),
-    ("p", "hold", ["xmh2", "xmh5", "xmh6"]),
+    ("p", "hold", ["xmh2", "xmh5", "xmh6", "xmh7"]),
 ]
 RISER = 0.8
 
@@ -581,6 +581,11 @@ def amplifier():
     kit.via(cell, trunk["pbias"] - 0.2, 21.8, trunk["pbias"] + 0.2, 22.2, METAL3, METAL4)
     path(cell, "pbias", [(trunk["pbias"], 22.0), (risers["pbias"], 22.0)])
     landings["pbias"] = 22.0
+    pquiet_trunk = [w[2] for w in WIRES if w[0] == "pquiet" and w[1] == METAL3 and w[2][3] - w[2][1] > 50][0]
+    pquiet_x = (pquiet_trunk[0] + pquiet_trunk[2]) / 2
+    kit.via(cell, pquiet_x - 0.2, 24.3, pquiet_x + 0.2, 24.7, METAL3, METAL4)
+    path(cell, "pquiet", [(pquiet_x, 24.5), (risers["pquiet"], 24.5)])
+    landings["pquiet"] = 24.5
     stub = [w[2] for w in WIRES if w[0] == "biasn" and w[1] == METAL3 and w[2][1] > 100][0]
     biasn_y = (stub[1] + stub[3]) / 2
     path(cell, "biasn", [((stub[0] + stub[2]) / 2, biasn_y), (risers["biasn"], biasn_y)], width=0.3)
