@@ -5,20 +5,20 @@ The overload bench (`benches/overload.sp`) runs the whole filter at 3.6 V with t
 | Time (us) | Range | Input | Recovery window |
 |---|---|---|---|
 | 20 | fast | 1.1 V to vdd | |
-| 25 | to slow | held at vdd | to_slow_held_high, 90 us |
-| 115 | to fast | vdd to 0 V | to_fast_falling, 10 us |
-| 125 | fast | 0 V to 1.1 V | return_low_fast, 10 us |
-| 135 | fast | 1.1 V to 0 V | |
-| 140 | to slow | 0 V to vdd | to_slow_rising, 90 us |
-| 230 | slow | vdd to 1.1 V | return_high_slow, 30 us |
-| 260 | slow | 1.1 V to 0 V | |
-| 280 | to fast | 0 V to vdd | to_fast_rising, 50 us |
-| 330 | fast | vdd to 1.1 V | return_high_fast, 10 us |
-| 340 | fast | 1.1 V to vdd | |
-| 345 | to slow | vdd to 0 V | to_slow_falling, 60 us |
-| 405 | slow | 0 V to 1.1 V | return_low_slow, 30 us |
+| 25 | to slow | held at vdd | to_slow_held_high, 60 us |
+| 85 | to fast | vdd to 0 V | to_fast_falling, 10 us |
+| 95 | fast | 0 V to 1.1 V | return_low_fast, 10 us |
+| 105 | fast | 1.1 V to 0 V | |
+| 110 | to slow | 0 V to vdd | to_slow_rising, 60 us |
+| 170 | slow | vdd to 1.1 V | return_high_slow, 30 us |
+| 200 | slow | 1.1 V to 0 V | |
+| 220 | to fast | 0 V to vdd | to_fast_rising, 50 us |
+| 270 | fast | vdd to 1.1 V | return_high_fast, 10 us |
+| 280 | fast | 1.1 V to vdd | |
+| 285 | to slow | vdd to 0 V | to_slow_falling, 30 us |
+| 315 | slow | 0 V to 1.1 V | return_low_slow, 30 us |
 
-The input is thus held at each rail in each range, and both range changes are crossed by a step in each direction. A change to slow ends only when the range block's timer runs out, about 30 us after the edge of `fast` (`range-change.md`), so the windows after it are 30 us longer than the first sequence had them. With the input held at vdd the bank would need about 50 us to charge through the sink, so the timer closes xmc2b with c2s still near 1.5 V, and Y is kicked down by about nine tenths of that.
+The input is thus held at each rail in each range, and both range changes are crossed by a step in each direction. The change to slow with the input held at vdd is the case in which the C2 switch pulls c2s from vdd to vss and kicks Y down by nine tenths of that.
 
 plate_min_v is the lowest c1s or c2s, and gate_max_v the largest gate-oxide voltage over every device of aaf_core (`aafmeas.gates`). recovery_us is the longest time, over the windows of the table, for out to come within 5 mV of its final value (`aafmeas.overload`). The final value is the mean of the last 5% of the window, and a window fails unless out lies within the tolerance there and its slope there would move it by no more than the tolerance over the whole window.
 
@@ -28,17 +28,18 @@ Command: `signoff sim signoff/aaf.toml overload --corner typ,slow_cold,slow_hot,
 
 | Figure | typ | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| plate_min_v (V) | -0.212 | -0.279 | -0.172 | -0.211 | -0.106 |
-| lowest c2s (V) | -0.041 | -0.064 | -0.050 | -0.047 | -0.022 |
-| gate_max_v (V) | 3.305 | 3.378 | 3.283 | 3.303 | 3.307 |
-| device of gate_max_v | xmtp, gate to drain | xmtp, gate to drain | xmk1, gate to source | xmtp, gate to drain | xm1 of aaf_input, gate to drain |
-| recovery_us | 47.0 | 49.0 | 58.7 | 40.8 | 41.1 |
+| plate_min_v (V) | -0.220 | -0.285 | -0.188 | -0.216 | -0.114 |
+| lowest c2s (V) | -0.055 | -0.057 | -0.066 | -0.045 | -0.048 |
+| gate_max_v (V) | 3.328 | 3.385 | 3.361 | 3.320 | 3.396 |
+| device of gate_max_v | xmk1, gate to source | xmtp, gate to drain | xmk1, gate to source | xmk1, gate to source | xmk1, gate to source |
+| recovery_us | 15.9 | 14.9 | 28.4 | 9.9 | 15.0 |
+| window of recovery_us | to_slow_rising | return_high_slow | to_slow_rising | return_high_slow | to_slow_held_high |
+| highest X (V) | 3.689 | 3.628 | 3.722 | 3.681 | 3.757 |
+| CPU of the ngspice run (s) | 17.3 | 33 to 38 | 15.5 | 30.5 | 16.2 |
 
-These figures are from the sequence above, with the range block's timer and bank sink (`range-change.md`). The longest recoveries are now in the windows after a change to slow, which end only once the timer has run out and out has recovered from the kick of xmc2b. The first sequence, with the switch closing at once, gave plate_min_v from -0.285 V (slow_cold) to -0.114 V (fast_hot), gate_max_v from 3.320 V to 3.396 V, mostly on xmk1, and recovery_us from 9.9 to 28.4 us.
+The lowest plate voltage is always c1s at the change to fast with the input falling from vdd to 0 V (85.4 to 85.6 us). In the slow range c1s sits at out, which clips 0.1 to 0.5 V below the input, so the C1 bank holds that difference. When the transmission gate opens, X falls with the input faster than the C1 keeper (at most 34 kOhm across 72 pF) can discharge the bank, and c1s goes below vss by up to about half of the held difference. At slow_cold, where out clips lowest (3.07 V), this leaves 15 mV to the -0.3 V of the row.
 
-The lowest plate voltage is always c1s at the change to fast with the input falling from vdd to 0 V (115.4 to 115.6 us in the sequence above). In the slow range c1s sits at out, which clips 0.1 to 0.5 V below the input, so the C1 bank holds that difference. When the transmission gate opens, X falls with the input faster than the C1 keeper (at most 34 kOhm across 72 pF) can discharge the bank, and c1s goes below vss by up to about half of the held difference. At slow_cold, where out clips lowest (3.07 V), this leaves 21 mV to the -0.3 V of the row.
-
-The largest gate-oxide voltage is at the change to fast with the input falling from vdd (115.1 to 115.7 us). At typ, slow_cold and fast_cold it is the PMOS of the transmission gate, whose gate goes to vsw while c1s falls below vss, at slow_hot the C1 keeper xmk1, and at fast_hot an input device of aaf_input. In the first sequence it was mostly xmk1 after the change to slow with the input rising to vdd, where X overshoots vdd by 0.03 to 0.16 V while the keeper's gate sits at vlo. Every corner stays under the supply, which is the absolute maximum that the row holds, but above the 3.3 V that the thick-oxide devices are rated for in normal use.
+The largest gate-oxide voltage is in the C1 keeper xmk1 after the change to slow with the input rising to vdd. X then overshoots vdd by 0.03 to 0.16 V while the keeper's gate sits at vlo (0.36 V). At slow_cold it is the PMOS of the transmission gate, whose gate goes to vsw while c1s falls below vss. Every corner stays under the supply, which is the absolute maximum that the row holds, but above the 3.3 V that the thick-oxide devices are rated for in normal use.
 
 The fast-range recoveries after a return from a rail take 1.2 to 2.1 us and the slow-range ones 9 to 15 us. The long ones end with the input at vdd, where out creeps towards its clipping level (below).
 

@@ -1,42 +1,38 @@
 # Quiet range change
 
-## Design
+## Status
 
-A change from fast to slow must charge the C2 bank (36 pF) from Y's level to the full input level, and that charge can only come from the input through R1 and R2. The integral of (in - Y) over the change is therefore (R1 + R2) C_bank V_in whatever the switch does. aaf_range spreads that charge over a fixed time with a constant current, so that Y and out sag by a flat step instead of following c2s down:
+Open. The range block keeps the switch timing of the first layout, so a change from fast to slow still pulls out down by 1.40 to 1.45 V for a DC input (`change_excursion`, against at most 0.25 V), while out settles within 9.3 to 14.2 us (`change_settle`, against at most 40 us). Both figures come from `signoff run signoff/aaf.toml` on the extracted core. The design below met both rows at the five corners but broke the DC operating point at the cold corners, and it is not in the cells. The excursion row stands in `signoff/pending`.
 
-1. xmc2a closes at once, the C2 keeper opens about 12 ns later, and a current sink (xmss, 2.5 uA, mirrored from the ibias diode of aaf_bias through the port `ibias`) pulls c2_mid and c2s down. Y and out then sit below the input by the sink current times R1 + R2, about 0.14 V at typ and 0.18 V at slow_hot.
-2. A timer starts at the same edge. A mirror of 1/160 of ibias (xmts, w 0.5 um, l 16 um, about 60 nA) discharges a 0.85 pF MIM capacitor (xctm) from vsw. While xmc2a is open the timer is held at vsw by xmtr, and the drains of both mirrors are cut off by xmse and xmte, so nothing flows at rest. The mirrors' gates stay on the ibias diode, so a change injects no charge into ibias, and the snap of c2_mid when xmc2b closes reaches the mirror of the bank only through xmse.
-3. When the timer crosses the trip point of a weak inverter (xmn14, xmp14), `done` snaps high through a weak feedback device (xmp17), and xmc2b and the transmission gate close together. By then the bank has charged, so neither moves Y by more than a few tens of millivolts.
+## Bench
 
-The transmission gate waits for the timer as well. While the bank charges, c2s is driven by a current source, so Y sees only the 4 pF of C2 base. With the C1 bank already connected, C1 would be 80 pF against 4 pF, a Q of about 2.2, and the current step at Y would overshoot by about half. With C1 base alone the filter keeps the Q of the fast range during the charge.
+`benches/change.sp` powers up in the fast range with the input at 1.1 V, then changes to slow and back at 1.1, 0.6 and 1.6 V. The input level steps in the fast range between the pairs. Each change to slow has a 50 us window and each change to fast a 15 us window. `aafmeas.change` takes the largest |out - in| in each window and the time after which out stays within 5 mV of its mean over the last 5% of the window. A window fails if out is still outside that band at its end, or if the slope of its tail would carry out more than 5 mV over the window. The deck takes the function deck's trtol=1.
 
-Both the bank and the timer are MIM capacitors discharged by mirrors of ibias, so their times track over the capacitor corners. The timer swings from vsw to a trip point near the middle of the rail, so its time grows with vdd, and the corners that pair 3.0 V with high capacitance and 3.6 V with low capacitance leave it nearly constant. The timer is set a little shorter than the bank's charge at 1.6 V at slow_hot, because closing xmc2b while the sink is leaving saturation replaces its slow tail with the filter's own settling.
+## Design that was built and set aside
 
-The change back to fast keeps its order: xmc2a opens first and slowly, then the timer is reset, and only then xmc2b opens and the transmission gate opens.
+A change from fast to slow must charge the C2 bank (36 pF) from Y's level to the full input level, and that charge can only come from the input through R1 and R2, so the integral of (in - Y) over the change is (R1 + R2) C_bank V_in whatever the switch does. The design spread that charge over a fixed time with a constant current:
 
-### Alternatives
+1. xmc2a closed at once, the C2 keeper opened about 12 ns later, and a current sink of 2.5 uA mirrored from the ibias diode pulled c2_mid and c2s down. Y and out then sat below the input by the sink current times R1 + R2, about 0.14 V at typ and 0.18 V at slow_hot.
+2. A timer started at the same edge: a mirror of 1/160 of ibias (about 60 nA) discharged a 0.85 pF MIM capacitor from vsw. Both the timer and the bank are MIM capacitors discharged by mirrors of ibias, so their times tracked over the capacitor corners.
+3. When the timer crossed the trip point of a weak inverter, `done` snapped high through a weak feedback PMOS, and xmc2b and the transmission gate closed together. The transmission gate waited too, because with the C1 bank connected during the charge C1 would be 80 pF against 4 pF of C2, a Q of about 2.2.
 
-A gate ramp on a single switch gives a current that depends on the threshold and the body effect of xmc2a, so its shape moves over the corners and with the input level. A series resistor bypassed once the bank has charged gives an exponential current, which is large at the start and small at the end. For the same excursion it takes about twice as long, which leaves no room in 40 us at slow_hot. A constant current is the shortest profile for a given excursion, and a mirror of ibias gives it without a new reference.
+A gate ramp on a single switch was not taken, because its current depends on the threshold and the body effect of xmc2a. A series resistor bypassed once the bank has charged gives an exponential current, which for the same excursion takes about twice as long and leaves no room in 40 us at slow_hot.
 
-## Ready
-
-The port `ready` comes from the amplifier's bias block and is high (about 0.9 of vdd) while ibias flows. The first stage of the receiver is a NAND of rx and ready, so with ready low the block sits in the slow-range configuration whatever `fast` says. The timer cannot run without ibias, so xmtd, driven by an inverter of ready, pulls it low. In that state the transmission gate is closed, c2s is tied to vss through both switches, both keepers are open, and every node of the block sits at a rail or at the signal. aaf_core ties ready to vsw until the bias block provides it.
-
-## Results
+On the extracted core, with ready tied to vsw, the change rows were met at every corner (`signoff sim signoff/aaf.toml change --corner typ,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 -j 2`):
 
 | Figure | typ | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
 | change_excursion_v (V) | 0.1520 | 0.1689 | 0.1676 | 0.1386 | 0.1376 |
 | change_settle_us (us) | 32.35 | 35.81 | 35.15 | 33.71 | 28.91 |
-| to_fast_excursion_v (V) | 0.0872 | 0.0754 | 0.0604 | 0.1198 | 0.1088 |
-| to_fast_settle_us (us) | 0.79 | 0.97 | 1.22 | 0.91 | 1.00 |
 
-Command: `signoff sim signoff/aaf.toml change --corner typ,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 -j 2`, on the extracted core with its fingers merged (`make pex`). The rows hold change_excursion_v at or below 0.25 V and change_settle_us at or below 40 us at every corner. The worst excursion and the longest settling are both in the change to slow, with the input at 1.6 V for the settling. Before the change, the same bench on the schematic at typ gave an excursion of 0.975 V at 1.1 V and 1.425 V at 1.6 V (`make bench-change`, then `python3 -m aafmeas.change --dir build/bench-change`).
+Before any change, the same bench on the schematic at typ gave an excursion of 0.975 V at 1.1 V and 1.425 V at 1.6 V (`make bench-change`, then `python3 -m aafmeas.change --dir build/bench-change`).
 
-The change back to fast moves out by at most 0.12 V for about 1 us. That kick comes from the keeper discharging the bank across its own plates, which draws the charge of c2s's capacitance to substrate and out from Y.
+## Failures on the way
 
-## Bench
-
-`benches/change.sp` powers up in the fast range with the input at 1.1 V, then changes to slow and back at 1.1, 0.6 and 1.6 V. The input level steps in the fast range between the pairs. Each change to slow has a 50 us window and each change to fast a 15 us window. `aafmeas.change` takes the largest |out - in| in each window and the time after which out stays within 5 mV of its mean over the last 5% of the window. A window fails if out is still outside that band at its end, or if the slope of its tail would carry out more than 5 mV over the window. The deck takes the function deck's trtol=1, because with the default the timestep collapsed at ibias when the timer ran out, at typ, slow_cold and fast_hot on the extracted core.
-
-The function bench's window for the change to slow runs from 55 to 150 us, where the slow-range tones start at 180 us. With the old window of 45 us, out settled 39.9 us after the change at slow_cold and 3.6 V, too close to the end of the window for its tail to be judged.
+| What was seen | Cause | Fix tried |
+|---|---|---|
+| With a 2.6 pF timer and plain inverters after it, out settled 40.2 us after the change at typ with the input at 1.6 V, and vsw fell from 2.86 V to 2.34 V while the timer ramped through the first inverter. | The timer ran long after the bank had charged, and a ramp of about 0.05 V/us left the inverters between the rails for microseconds. | 1.7 pF, and a weak feedback PMOS that turns the trip into a snap. |
+| xmc2h saw 3.318 V from gate to drain 77 ns after the change back to fast at typ and 3.6 V. | The timer's reset drew about 5 pC from vsw within 30 ns, and vsw fell by 0.3 V while the weakly driven c2a_low stayed high. | Half the current and half the capacitance, and a reset PMOS that spreads the charge over about 100 ns. |
+| xmn14 saw 3.49 V and xmc2h 3.47 V at 3.6 V on the extracted core. | Long tracks of `done` and `busy` in the range block's channel coupled 13 to 15 fF onto weakly driven nets. | The trip devices moved to the ends of the NMOS and PMOS lines, so `done` and `busy` stay short. |
+| LVS of the range block did not match. | The delay resistor of the C2 keeper was drawn to c2_gate while the circuit put it on `closing`. | The layout's column named after `closing`. |
+| aaf_core alone in the stability bench of `signoff/aaf_core.toml` fell back to the transient operating point at slow_cold and fast_cold and landed on out = 3.0 V with both output gates near 0 V, so core_phase_margin gave no value. With the bias-absent sense driving ready, the whole filter's op bench fell back at slow_cold and fast_cold as well, and in the slow range it landed 37 mV from its power-up. | The operating-point search of the rails and their logic, which already failed in a few mismatch samples (`doc/notes/rails-operating-point.md`), failed whenever the logic chain grew. Removing any single device of the timer or the sink did not mend it, and neither did removing the four timer devices once ready came from the bias block. | None found. The cells keep the first layout's switch timing. |
