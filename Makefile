@@ -24,7 +24,7 @@ $(addprefix bench-,$(BENCHES)): bench-%:
 	@mkdir -p build/$@
 	cd build/$@ && cp ../../benches/.spiceinit . && PDK=ihp-sg13g2 ngspice -b ../../benches/$*.sp
 
-test: pytest signoff signoff-core psrr rating
+test: pytest signoff signoff-core rating
 
 pytest:
 	$(PYTHON) -m pytest -q
@@ -118,7 +118,7 @@ layout-png: layout
 # once signoff/aaf.toml lists that bench)
 AAF_RUN ?= build/signoff/aaf
 CORE_RUN ?= build/signoff/aaf_core
-PSRR_RUN ?= build/signoff/psrr
+PSRR_RUN ?= $(AAF_RUN)
 AC_RUN ?= $(AAF_RUN)
 AC_COMMAND ?=
 

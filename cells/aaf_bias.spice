@@ -53,7 +53,7 @@ xm6 gn sink vss vss sg13_hv_nmos w=5.5u l=4u ng=1 ad=1.87p as=1.87p pd=11.68u ps
 * held nothing pushes gp above gp_off meanwhile.
 * gp_off is as close to vdd as 3.3 V of gate to drain allows at 3.6 V with out at 0 V, which still lets the
 * output pmos leak about 15 uA at fast_hot, so xmh3 takes that current and out stays low.
-xmd1 idle ibias vss vss sg13_hv_nmos w=6u l=0.6u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; twice the w/l of xm0, trips at 5% of ibias, so the holds meet little residual bias
+xmd1 idle ibias vss vss sg13_hv_nmos w=6u l=0.6u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; twice the w/l of xm0, trips at a few percent of ibias, so the holds meet little residual bias
 xmd2 idle cas_p cas_n cas_n sg13_hv_pmos w=0.5u l=14u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; weak pull-up, well on cas_n
 xmd3 ready idle vss vss sg13_hv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; inverter, long against crowbar current on cas_n
 xmd4 ready idle cas_n cas_n sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; inverter, well on cas_n

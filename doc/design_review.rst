@@ -7,7 +7,9 @@ the design carries and the test or run of this project that covers it. Rows
 DR-1 to DR-8 come from the first review. Rows SR-1 and SR-2 come from a second
 reading of the plan and the specification, in which nothing was simulated.
 Rows FC-1 to FC-6 come from the review of the first cut, which ran probe
-decks on the whole filter.
+decks on the whole filter. Rows DF-1 to DF-3 come from the review of the drawn
+filter, and BP-2 to BP-4 from the review of the plan's sections on supply,
+bias and range change.
 
 Severity is *serious* where a binding row of the specification would fail, and
 *minor* where a budget was wrong but no row would fail.
@@ -171,3 +173,60 @@ Severity is *serious* where a binding row of the specification would fail, and
      - Closed with FC-1 and FC-2. vsw is 0.8667 of vdd 5 us after the ramp
        at every corner, with ibias absent.
      - ``vsw_ratio`` of the ``powerup`` bench.
+   * - DF-1
+     - ibias absent after vdd, or removed. Nothing held the output gates,
+       which sat near mid-supply, and the filter drew 23 mA at typ with out
+       at 1.5 V.
+     - serious
+     - A sense in aaf_bias holds gp, biasp, pbias and pquiet at 0.91 of vdd
+       and gn, biasn and out at vss while ibias is absent, and puts the range
+       block in its slow-range configuration
+       (``doc/notes/bias-absent-state.md``).
+     - ``absent_supply``, ``absent_supply_slow_3v6``, ``absent_out``,
+       ``absent_plate_min``, ``bias_return_settle`` and the
+       ``gate_max_late_bias`` rows of the ``powerup`` bench: at most
+       0.0965 mA (fast_hot), 0.0136 V, -0.025 V, 1.75 us and 3.294 V.
+   * - DF-2
+     - A supply tone near 30 fc reached out with 7 to 8 dB of rejection.
+     - serious
+     - xc3 holds gp to vdd instead of gn and the Miller branch to gp is gone
+       (``doc/notes/supply-rejection.md``).
+     - ``psrr_fast_worst`` and ``psrr_slow_worst`` (at least 30.6 dB) and
+       ``psrr_slow_1m`` (at least 52.8 dB) are met. ``psrr_fast_1m`` is
+       33.5 dB at fast_hot against 40 dB and stands open in
+       ``signoff/pending`` after three recorded attempts.
+   * - DF-3
+     - A change from fast to slow pulled out about 1 V below a DC input.
+     - serious
+     - A timer with a constant-current charge of the C2 bank met both rows
+       but broke the DC operating point at the cold corners, so it is not in
+       the cells (``doc/notes/range-change.md``).
+     - ``change_excursion`` (1.45 V against 0.25 V, open in
+       ``signoff/pending``) and ``change_settle`` (14.2 us against 40 us)
+       of the ``change`` bench.
+   * - BP-2
+     - slow_hot, input at 1.6 V. An excursion of 0.2 V and a settling of
+       20 us cannot both hold, because the bank's charge comes through R1
+       and R2.
+     - serious
+     - The rows take 0.25 V and 40 us. A precharge from c2s to vss is ruled
+       out by DR-3.
+     - ``change`` bench rows at every corner, as DF-3.
+   * - BP-3
+     - ibias absent at 3.6 V. gp clamped to vdd put 3.6 V from gate to
+       drain on the output PMOS, and the closed C1 keeper forward-biased the
+       transmission gate's junction to out.
+     - serious
+     - gp is held at 0.91 of vdd, which leaves the output PMOS leaking about
+       15 uA at fast_hot, taken by a switch from out to vss. The keepers
+       open in the state.
+     - ``gate_max_late_bias_slow_3v6`` (3.294 V) and ``absent_supply``
+       rows.
+   * - BP-4
+     - slow_hot, fast range, 1 MHz. The high-frequency cures leave the
+       supply rejection at 1 MHz near 28 dB.
+     - serious
+     - The low-frequency path was found node by node: the Miller branch to
+       gp put about 3 uA/V into gn, and what remains comes from vsw and vlo
+       through the range block.
+     - ``psrr_fast_1m``, open as in DF-2.

@@ -130,8 +130,12 @@ class Summary:
     unit: str
 
 
-def corner_summary(values, typical="typ"):
-    """Least, greatest and typical value over the corner runs of a row (no samples, no statistic)."""
+def corner_summary(values, typical="typ", pick=None):
+    """Least, greatest and typical value over the corner runs of a row (no samples, no statistic).
+
+    A bench that prints a figure once for each of its runs gives several values at typ; pick (min or max)
+    then chooses the one that stands nearest the row's limit.
+    """
     chosen = [value for value in values if value.sample is None and value.statistic is None]
     if not chosen:
         raise ValueError("no value at a corner")
@@ -139,10 +143,10 @@ def corner_summary(values, typical="typ"):
     least = min(chosen, key=lambda value: value.value)
     greatest = max(chosen, key=lambda value: value.value)
     middle = [value.value for value in chosen if value.corner == typical and not value.at]
-    if len(middle) > 1:
+    if len(middle) > 1 and pick is None:
         raise ValueError(f"more than one value at {typical}")
     return Summary(least.value, least.where, greatest.value, greatest.where,
-                   middle[0] if middle else None, [value.where for value in chosen], chosen[0].unit)
+                   (middle[0] if len(middle) == 1 else pick(middle)) if middle else None, [value.where for value in chosen], chosen[0].unit)
 
 
 @dataclass(frozen=True)
@@ -338,7 +342,7 @@ def pins():
         "| vss | ground | |",
         "| in | input | signal, 0.6 to 1.6 V in normal use, 1.1 V centre |",
         "| out | output | drives 10 kOhm in parallel with 20 pF to vss |",
-        "| ibias | input | 10 uA pushed into the pin from an outside source; the pin is a diode-connected NMOS |",
+        "| ibias | input | 10 uA pushed into the pin from an outside source; the pin is a diode-connected NMOS; without it the filter is powered down, with out held low and the output stage off |",
         "| fast | input | CMOS level on vdd; high selects 1 MHz, low selects 100 kHz |",
         "",
     ]
@@ -389,7 +393,7 @@ def ratings(inputs):
     if not gates:
         raise ValueError(f"no gate-oxide value at {top} V")
     worst_gate = max(gates, key=lambda value: value.value)
-    late = corner_summary(row_values(inputs, "gate_max_late_bias"))
+    late = corner_summary(row_values(inputs, "gate_max_late_bias"), pick=max)
 
     supply = (f"Highest supply of the corners. At {setting(top)} V the largest gate-oxide voltage in aaf_core is "
               f"{number(worst_gate.value)} V ({where_text(worst_gate.where)}, rows {', '.join(names)}, {aaf}), against the "
@@ -477,7 +481,8 @@ def open_line(inputs, name, row, columns):
 def characteristic_line(inputs, name, row, values, report, suffix=""):
     if values is None:
         return open_line(inputs, name, row, 10)
-    summary = corner_summary(values, typical_corner(inputs.config))
+    pick = min if row.get("min") is not None and row.get("max") is None else max
+    summary = corner_summary(values, typical_corner(inputs.config), pick)
     factor, unit = scale(summary.unit, [value.value for value in values])
     single = len(summary.wheres) == 1
     typ = "" if summary.typ is None else number(summary.typ / factor)

@@ -296,6 +296,19 @@ def test_corner_summary_in_any_order(order):
     assert sorted(summary.wheres) == ["fast", "slow", "typ"]
 
 
+@pytest.mark.parametrize("pick, expected", [(max, 3.02), (min, 3.01)])
+@pytest.mark.parametrize("first", [3.01, 3.02])
+def test_corner_summary_picks_one_of_several_typ_values(pick, expected, first):
+    other = 6.03 - first
+    values = [value("typ", first), value("typ", other), value("slow", 2.5)]
+    assert datasheet.corner_summary(values, pick=pick).typ == pytest.approx(expected)
+
+
+def test_corner_summary_without_a_pick_refuses_several_typ_values():
+    with pytest.raises(ValueError, match="more than one value at typ"):
+        datasheet.corner_summary([value("typ", 3.01), value("typ", 3.02)])
+
+
 def test_corner_summary_keeps_the_extra_settings_apart_from_typ():
     summary = datasheet.corner_summary([value("typ vdd=3.6", 3.0), value("slow vdd=3.6", 2.0)])
     assert summary.typ is None

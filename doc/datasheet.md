@@ -14,7 +14,7 @@ The pin `fast` selects the range. With `fast` high the corner is 1 MHz. With `fa
 | vss | ground | |
 | in | input | signal, 0.6 to 1.6 V in normal use, 1.1 V centre |
 | out | output | drives 10 kOhm in parallel with 20 pF to vss |
-| ibias | input | 10 uA pushed into the pin from an outside source; the pin is a diode-connected NMOS |
+| ibias | input | 10 uA pushed into the pin from an outside source; the pin is a diode-connected NMOS; without it the filter is powered down, with out held low and the output stage off |
 | fast | input | CMOS level on vdd; high selects 1 MHz, low selects 100 kHz |
 
 ## Operating conditions
@@ -42,10 +42,10 @@ The figures below are taken at these corners, with 10 ns edges on `fast` through
 
 | Parameter | Rating | Basis |
 |---|---|---|
-| Supply vdd | vss to 3.6 V | Highest supply of the corners. At 3.6 V the largest gate-oxide voltage in aaf_core is 3.243 V (slow_cold, vdd = 3.6 V, rows gate_max, gate_max_slow_3v6, gate_max_late_bias, gate_max_late_bias_slow_3v6, `signoff run signoff/aaf.toml`), against the 3.3 V rating of sg13_hv gate oxide. A higher supply was not characterised. |
-| Input in | vss - 0.3 V to vdd + 0.3 V, also while vdd is off or ramping | A power-up with the input already at 1.1 V is run by the powerup and function benches (`signoff run signoff/aaf.toml`). With the input held at each rail and stepping rail to rail across both range changes at 3.6 V, the lowest bank plate is -0.2850 V (slow_cold, vdd = 3.6 V) and the largest gate-oxide voltage 3.396 V (fast_hot, vdd = 3.6 V), rows overload_plate_min and overload_gate_max, `signoff run signoff/aaf.toml`. With the input at vdd + 0.3 V through a power-up in which ibias arrives 10 us late, a power-down and vdd off, then at vss - 0.3 V with vdd off and through a second power-up, the largest gate-oxide voltage is 3.621 V (slow_hot, vdd = 3.6 V) and the lowest bank plate -0.5348 V (typ, vdd = 3.6 V), from `make rating`. This stands open: with the input at the edges of its rating (vdd + 0.3 V with ibias 10 us late, vss - 0.3 V through a second power-up, make rating at 3.6 V) the C1 keeper's PMOS sees 3.621 V gate to source at slow_hot, over the supply's 3.6 V, and c1s reaches -0.535 V at typ, below the -0.3 V of the overload rows; three recorded changes on the schematic (no PMOS keeper, an input rating of vdd + 0.25 V, the keeper PMOS's well on c1s) left the schematic at 3.604 V at best (doc/notes/input-rating.md). |
+| Supply vdd | vss to 3.6 V | Highest supply of the corners. At 3.6 V the largest gate-oxide voltage in aaf_core is 3.294 V (slow_hot, vdd = 3.6 V, rows gate_max, gate_max_slow_3v6, gate_max_late_bias, gate_max_late_bias_slow_3v6, `signoff run signoff/aaf.toml`), against the 3.3 V rating of sg13_hv gate oxide. A higher supply was not characterised. |
+| Input in | vss - 0.3 V to vdd + 0.3 V, also while vdd is off or ramping | A power-up with the input already at 1.1 V is run by the powerup and function benches (`signoff run signoff/aaf.toml`). With the input held at each rail and stepping rail to rail across both range changes at 3.6 V, the lowest bank plate is -0.2842 V (slow_cold, vdd = 3.6 V) and the largest gate-oxide voltage 3.564 V (fast_hot, vdd = 3.6 V), rows overload_plate_min and overload_gate_max, `signoff run signoff/aaf.toml`. With the input at vdd + 0.3 V through a power-up in which ibias arrives 10 us late, a power-down and vdd off, then at vss - 0.3 V with vdd off and through a second power-up, the largest gate-oxide voltage is 5.100 V (slow_cold, vdd = 3.6 V) and the lowest bank plate -0.4174 V (slow_hot, vdd = 3.6 V), from `make rating`. This stands open: with the input at the edges of its rating (vdd + 0.3 V with ibias 10 us late, vss - 0.3 V through a second power-up, make rating at 3.6 V) the C1 keeper's PMOS sees 3.621 V gate to source at slow_hot, over the supply's 3.6 V, and c1s reaches -0.535 V at typ, below the -0.3 V of the overload rows; three recorded changes on the schematic (no PMOS keeper, an input rating of vdd + 0.25 V, the keeper PMOS's well on c1s) left the schematic at 3.604 V at best (doc/notes/input-rating.md). |
 | Range pin fast | vss to vdd | The function bench drives `fast` between vss and vdd through 1 kOhm with 10 ns edges, and the powerup bench lets it rise with vdd, with the gate-oxide rows above met at every corner. `fast` beyond the supply, or high while vdd is off, was not characterised. |
-| Bias ibias | 10 uA into the pin, before or after vdd | ibias arriving 10 us after vdd gives a largest gate-oxide voltage of 3.241 V (fast_cold, row gate_max_late_bias, `signoff run signoff/aaf.toml`). Each NMOS leg of the bias is cascoded from 0.9 of vdd, so the filter may be powered with ibias absent. Other currents and any voltage forced on the pin were not characterised. |
+| Bias ibias | 10 uA into the pin, before or after vdd | ibias arriving 10 us after vdd gives a largest gate-oxide voltage of 3.293 V (fast_hot, row gate_max_late_bias, `signoff run signoff/aaf.toml`). Each NMOS leg of the bias is cascoded from 0.9 of vdd, so the filter may be powered with ibias absent. Other currents and any voltage forced on the pin were not characterised. |
 | Output out | 10 kOhm in parallel with 20 pF, or lighter | A shorted or heavier load was not characterised. |
 | Temperature | -40 to 125 C | The corners' range. Beyond it was not characterised. |
 
@@ -55,20 +55,20 @@ Extracted means that aaf_core is drawn and extracted (capacitance only, parallel
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Alias rejection, whole filter, typical corner | typ |  | 49.22 |  | dB | at least 35 dB | met | extracted | `signoff run signoff/aaf.toml` |
-| Alias rejection, whole filter | every corner | 45.72 (fast_hot) | 49.22 | 51.89 (slow_cold) | dB | at least 35 dB | met | extracted | `signoff run signoff/aaf.toml` |
-| -3 dB corner, fast range | every corner | 0.8148 (slow_hot) | 0.9960 | 1.226 (fast_cold) | MHz | 0.55 to 1.45 MHz | met | extracted | `signoff run signoff/aaf.toml` |
-| -3 dB corner, slow range | every corner | 81.31 (slow_hot) | 100.1 | 124.3 (fast_cold) | kHz | 55 to 145 kHz | met | extracted | `signoff run signoff/aaf.toml` |
-| Passband peaking, fast range | every corner | 0.04340 (slow_cold) | 0.05264 | 0.07040 (fast_hot) | dB | at most 0.5 dB | met | extracted | `signoff run signoff/aaf.toml` |
-| Passband peaking, slow range | every corner | 0.0001147 (slow_cold) | 0.0001379 | 0.0001874 (fast_hot) | dB | at most 0.5 dB | met | extracted | `signoff run signoff/aaf.toml` |
-| Attenuation at 30 MHz, fast range | every corner | 45.72 (fast_hot) | 49.27 | 51.97 (slow_cold) | dB | at least 35 dB | met | extracted | `signoff run signoff/aaf.toml` |
-| Attenuation at 3 MHz, slow range | every corner | 55.36 (fast_hot) | 58.71 | 61.83 (slow_cold) | dB | at least 35 dB | met | extracted | `signoff run signoff/aaf.toml` |
-| Range ratio, fc fast over fc slow | every corner | 9.866 (fast_hot) | 9.949 | 10.02 (slow_cold) |  | 9.7 to 10.3 | met | extracted | `signoff run signoff/aaf.toml` |
-| THD, 1 Vpp at 100 kHz on 1.1 V, fast range | slow_cold, slow_hot | -82.24 (slow_cold) |  | -78.79 (slow_hot) | dBc | at most -60 dBc | met | extracted | `signoff run signoff/aaf.toml` |
-| THD, 1 Vpp at 10 kHz on 1.1 V, slow range | slow_cold, slow_hot | -105.1 (slow_cold) |  | -87.99 (slow_hot) | dBc | at most -60 dBc | met | extracted | `signoff run signoff/aaf.toml` |
-| Phase margin, follower into the load | every corner | 74.99 (fast_hot) | 82.44 | 87.00 (slow_cold) | deg | at least 55 deg | met | extracted | `signoff run signoff/aaf.toml` |
-| Supply current, load included | typ |  | 0.8052 |  | mA | at most 1.6 mA | met | extracted | `signoff run signoff/aaf.toml` |
-| Phase margin of aaf_core alone, follower into the load | every corner | 74.82 (fast_hot) | 82.30 | 86.83 (slow_cold) | deg | at least 55 deg | met | extracted | `signoff run signoff/aaf_core.toml` |
+| Alias rejection, whole filter, typical corner | typ |  | 46.21 |  | dB | at least 35 dB | met | extracted | `signoff run signoff/aaf.toml` |
+| Alias rejection, whole filter | every corner | 43.04 (fast_hot) | 46.21 | 48.93 (slow_cold) | dB | at least 35 dB | met | extracted | `signoff run signoff/aaf.toml` |
+| -3 dB corner, fast range | every corner | 0.8129 (slow_hot) | 0.9932 | 1.222 (fast_cold) | MHz | 0.55 to 1.45 MHz | met | extracted | `signoff run signoff/aaf.toml` |
+| -3 dB corner, slow range | every corner | 81.29 (slow_hot) | 100.1 | 124.3 (fast_cold) | kHz | 55 to 145 kHz | met | extracted | `signoff run signoff/aaf.toml` |
+| Passband peaking, fast range | every corner | 0.03746 (slow_cold) | 0.04530 | 0.06062 (fast_hot) | dB | at most 0.5 dB | met | extracted | `signoff run signoff/aaf.toml` |
+| Passband peaking, slow range | every corner | 0.00008683 (slow_cold) | 0.0001027 | 0.0001382 (fast_hot) | dB | at most 0.5 dB | met | extracted | `signoff run signoff/aaf.toml` |
+| Attenuation at 30 MHz, fast range | every corner | 42.98 (fast_hot) | 46.20 | 48.95 (slow_cold) | dB | at least 35 dB | met | extracted | `signoff run signoff/aaf.toml` |
+| Attenuation at 3 MHz, slow range | every corner | 54.52 (fast_hot) | 57.82 | 60.64 (slow_cold) | dB | at least 35 dB | met | extracted | `signoff run signoff/aaf.toml` |
+| Range ratio, fc fast over fc slow | every corner | 9.837 (fast_cold) | 9.924 | 10.00 (slow_hot) |  | 9.7 to 10.3 | met | extracted | `signoff run signoff/aaf.toml` |
+| THD, 1 Vpp at 100 kHz on 1.1 V, fast range | slow_cold, slow_hot | -82.50 (slow_cold) |  | -78.99 (slow_hot) | dBc | at most -60 dBc | met | extracted | `signoff run signoff/aaf.toml` |
+| THD, 1 Vpp at 10 kHz on 1.1 V, slow range | slow_cold, slow_hot | -105.4 (slow_cold) |  | -87.98 (slow_hot) | dBc | at most -60 dBc | met | extracted | `signoff run signoff/aaf.toml` |
+| Phase margin, follower into the load | every corner | 66.21 (fast_hot) | 75.42 | 82.69 (slow_cold) | deg | at least 55 deg | met | extracted | `signoff run signoff/aaf.toml` |
+| Supply current, load included | typ |  | 0.8061 |  | mA | at most 1.6 mA | met | extracted | `signoff run signoff/aaf.toml` |
+| Phase margin of aaf_core alone, follower into the load | every corner | 66.03 (fast_hot) | 75.27 | 82.55 (slow_cold) | deg | at least 55 deg | met | extracted | `signoff run signoff/aaf_core.toml` |
 
 ![AC magnitude in both ranges at every corner](ac.png)
 
@@ -84,16 +84,27 @@ These rows belong to the project rather than the specification. They hold the fl
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Lowest floating bank plate voltage | every corner | -0.03811 (slow_hot) | -0.02505 | -0.01854 (fast_cold) | V | at least -0.3 V | met | extracted | `signoff run signoff/aaf.toml` |
-| Lowest floating bank plate voltage, input stepping 1.6 V to 0.6 V | every corner | -0.03811 (slow_hot) | -0.02505 | -0.01854 (fast_cold) | V | at least -0.1 V | met | extracted | `signoff run signoff/aaf.toml` |
-| Largest gate-oxide voltage in aaf_core (function bench) | every corner | 2.702 (slow_hot) | 2.973 | 3.243 (fast_cold) | V | at most 3.3 V | met | extracted | `signoff run signoff/aaf.toml` |
-| Largest gate-oxide voltage in aaf_core (function bench) | slow_cold, slow_hot at vdd = 3.6 V | 3.242 (slow_hot, vdd = 3.6 V) |  | 3.243 (slow_cold, vdd = 3.6 V) | V | at most 3.3 V | met | extracted | `signoff run signoff/aaf.toml` |
-| Largest gate-oxide voltage in aaf_core, ibias 10 us after vdd | every corner | 2.700 (slow_hot) | 2.971 | 3.241 (fast_cold) | V | at most 3.3 V | met | extracted | `signoff run signoff/aaf.toml` |
-| Largest gate-oxide voltage in aaf_core, ibias 10 us after vdd | slow_cold, slow_hot at vdd = 3.6 V | 3.240 (slow_hot, vdd = 3.6 V) |  | 3.242 (slow_cold, vdd = 3.6 V) | V | at most 3.3 V | met | extracted | `signoff run signoff/aaf.toml` |
-| DC operating point against power-up, out - in, fast range | every corner | -0.0001593 (typ) | -0.0001593 | 0.0004305 (slow_cold) | mV | -1 to 1 mV | met | extracted | `signoff run signoff/aaf.toml` |
-| DC operating point against power-up, out - in, slow range | every corner | 0.0001119 (fast_cold) | 0.0002260 | 0.0004699 (slow_hot) | mV | -1 to 1 mV | met | extracted | `signoff run signoff/aaf.toml` |
+| Lowest floating bank plate voltage | every corner | -0.03856 (slow_hot) | -0.02537 | -0.01886 (fast_cold) | V | at least -0.3 V | met | extracted | `signoff run signoff/aaf.toml` |
+| Lowest floating bank plate voltage, input stepping 1.6 V to 0.6 V | every corner | -0.03856 (slow_hot) | -0.02537 | -0.01886 (fast_cold) | V | at least -0.1 V | met | extracted | `signoff run signoff/aaf.toml` |
+| Largest gate-oxide voltage in aaf_core (function bench) | every corner | 2.707 (slow_cold) | 2.981 | 3.258 (fast_hot) | V | at most 3.3 V | met | extracted | `signoff run signoff/aaf.toml` |
+| Largest gate-oxide voltage in aaf_core (function bench) | slow_cold, slow_hot at vdd = 3.6 V | 3.228 (slow_cold, vdd = 3.6 V) |  | 3.261 (slow_hot, vdd = 3.6 V) | V | at most 3.3 V | met | extracted | `signoff run signoff/aaf.toml` |
+| Largest gate-oxide voltage in aaf_core, ibias 10 us after vdd | typ, typ, slow_cold, slow_cold, slow_hot, slow_hot, fast_cold, fast_cold, fast_hot | 2.743 (slow_cold) | 3.015 | 3.293 (fast_hot) | V | at most 3.3 V | met | extracted | `signoff run signoff/aaf.toml` |
+| Largest gate-oxide voltage in aaf_core, ibias 10 us after vdd | slow_cold, slow_cold, slow_hot, slow_hot at vdd = 3.6 V | 3.291 (slow_cold, vdd = 3.6 V) |  | 3.294 (slow_hot, vdd = 3.6 V) | V | at most 3.3 V | met | extracted | `signoff run signoff/aaf.toml` |
+| supply current while ibias is absent, load included | every corner | 0.05192 (slow_hot) | 0.06260 | 0.09648 (fast_hot) | mA | at most 0.1 mA | met | extracted | `signoff run signoff/aaf.toml` |
+| the same at 3.6 V with slow transistors and high-resistance passives | slow_cold, slow_hot at vdd = 3.6 V | 0.06264 (slow_cold, vdd = 3.6 V) |  | 0.06399 (slow_hot, vdd = 3.6 V) | mA | at most 0.1 mA | met | extracted | `signoff run signoff/aaf.toml` |
+| highest out while ibias is absent | every corner | 0.0005595 (fast_cold) | 0.001323 | 0.01357 (fast_hot) | V | at most 0.1 V | met | extracted | `signoff run signoff/aaf.toml` |
+| lowest voltage of a floating bank plate (c1s, c2s) through the power-up, the removal and the return of ibias | typ, typ, slow_cold, slow_cold, slow_hot, slow_hot, fast_cold, fast_cold, fast_hot, fast_hot | -0.02453 (fast_hot) | -0.01075 | -0.009500 (slow_cold) | V | at least -0.3 V | met | extracted | `signoff run signoff/aaf.toml` |
+| time until out stays within 5 mV of the input after ibias arrives or returns | every corner | 1.032 (fast_cold) | 1.384 | 1.747 (slow_cold) | us | at most 20 us | met | extracted | `signoff run signoff/aaf.toml` |
+| DC operating point against power-up, out - in, fast range | every corner | -0.0003805 (slow_hot) | 0.0003492 | 0.0004327 (slow_cold) | mV | -1 to 1 mV | met | extracted | `signoff run signoff/aaf.toml` |
+| DC operating point against power-up, out - in, slow range | every corner | -0.0001542 (slow_hot) | 0.0003462 | 0.0004358 (slow_cold) | mV | -1 to 1 mV | met | extracted | `signoff run signoff/aaf.toml` |
+| largest |out - in| through either range change, dc input at 0.6, 1.1 and 1.6 V | every corner | 1.404 (fast_hot) | 1.435 | 1.451 (slow_cold) | V | at most 0.25 V | open: a change from fast to slow pulls out 1.40 to 1.45 V below a DC input, against at most 0.25 V; a timer that charges the C2 bank through a 2.5 uA mirror of ibias met the row at every corner (0.169 V worst) but broke the DC operating point of aaf_core and of the filter at the cold corners, so the cells keep the first layout's switch timing (doc/notes/range-change.md) | extracted | `signoff run signoff/aaf.toml` |
+| longest time after a range change for out to come within 5 mV of its final value, same run | every corner | 9.277 (fast_cold) | 11.51 | 14.17 (slow_hot) | us | at most 40 us | met | extracted | `signoff run signoff/aaf.toml` |
+| supply rejection at 1 MHz, fast range, out against a tone on vdd with the input held at 1.1 V | every corner | 33.49 (fast_hot) | 34.19 | 35.19 (slow_cold) | dB | at least 40 dB | open: supply rejection at 1 MHz in the fast range is 33.5 dB (fast_hot) to 35.2 dB (slow_cold) against at least 40 dB, on the extracted core; three recorded attempts on the amplifier (gp held to vdd by xc3, the Miller branch to gp removed, a cancelling capacitor from vdd to gn) leave the ripple of vsw and vlo, which reaches c1s, X, c2s and Y through the range block's gates; with the rails on a quiet supply the extracted core gave 48.3 dB at typ (doc/notes/supply-rejection.md) | extracted | `signoff run signoff/aaf.toml` |
+| lowest supply rejection from 1 kHz to 100 MHz, fast range | every corner | 30.59 (slow_cold) | 33.08 | 33.96 (slow_hot) | dB | at least 20 dB | met | extracted | `signoff run signoff/aaf.toml` |
+| supply rejection at 1 MHz, slow range | every corner | 52.75 (fast_hot) | 54.31 | 55.39 (slow_cold) | dB | at least 40 dB | met | extracted | `signoff run signoff/aaf.toml` |
+| lowest supply rejection from 1 kHz to 100 MHz, slow range | every corner | 30.07 (slow_cold) | 33.04 | 34.83 (fast_hot) | dB | at least 20 dB | met | extracted | `signoff run signoff/aaf.toml` |
 
-The operating point reached only through ngspice's transient fallback stands open: the op analysis alone in both ranges at 30 samples at slow_cold, fast_cold and typ and at the five corners, on the extracted core with its fingers merged, fell back to ngspice's transient op in 6 of 190 runs (slow_cold samples 5, 12, 20 and 21, fast_cold sample 19); the slow-range ones land 32 to 36 mV from their power-up, against the 1 mV of the op rows; eleven recorded variants of the receiver, the divider and the solver moved which samples fail but none gave zero (doc/notes/rails-operating-point.md); the op rows in signoff run hold typ only until this is mended.
+The operating point reached only through ngspice's transient fallback stands open: with the bias-absent sense in aaf_bias, mismatch sample 2 at typ reaches its DC operating point only through ngspice's transient fallback in the ac, offset and op benches of signoff run, which print the note; its op rows still agree with the power-up within 1 mV; small changes of the sense's xmd1 and xmd2 moved which runs fall back (pull-up 0.5/12 um: none in signoff/aaf.toml but core_phase_margin at slow_cold in signoff/aaf_core.toml; 0.5/13, 0.5/15, 0.5/16 and xmd1 at 5 and 12 um: three to eight runs), and the count of make op-count at the cold corners under mismatch (6 of 190 before the sense) was not run again (doc/notes/bias-absent-state.md, doc/notes/rails-operating-point.md).
 
 ## Mismatch
 
@@ -101,11 +112,11 @@ Mismatch runs fixed seeds, each sample one run of the whole filter.
 
 | Parameter | Corner | Samples | Min | Mean | Max | Unit | Limit | Status | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Passband peaking, fast range | typ | 30 | 0.05122 | 0.05267 | 0.05432 | dB | at most 0.5 dB | met | extracted | `signoff run signoff/aaf.toml` |
-| Passband peaking, slow range | typ | 30 | 0.0001255 | 0.0001386 | 0.0001580 | dB | at most 0.5 dB | met | extracted | `signoff run signoff/aaf.toml` |
-| Range ratio, fc fast over fc slow | typ | 30 | 9.945 | 9.950 | 9.954 |  | 9.7 to 10.3 | met | extracted | `signoff run signoff/aaf.toml` |
-| DC operating point against power-up, out - in, fast range | typ | 30 | -0.0004650 | 0.0003526 | 0.009011 | mV | -1 to 1 mV | met | extracted | `signoff run signoff/aaf.toml` |
-| DC operating point against power-up, out - in, slow range | typ | 30 | -0.0004646 | 0.01204 | 0.3593 | mV | -1 to 1 mV | met | extracted | `signoff run signoff/aaf.toml` |
+| Passband peaking, fast range | typ | 30 | 0.04277 | 0.04518 | 0.04703 | dB | at most 0.5 dB | met | extracted | `signoff run signoff/aaf.toml` |
+| Passband peaking, slow range | typ | 30 | 0.00008578 | 0.0001029 | 0.0001176 | dB | at most 0.5 dB | met | extracted | `signoff run signoff/aaf.toml` |
+| Range ratio, fc fast over fc slow | typ | 30 | 9.921 | 9.924 | 9.928 |  | 9.7 to 10.3 | met | extracted | `signoff run signoff/aaf.toml` |
+| DC operating point against power-up, out - in, fast range | typ | 30 | -0.006766 | -0.0006604 | 0.0004490 | mV | -1 to 1 mV | met | extracted | `signoff run signoff/aaf.toml` |
+| DC operating point against power-up, out - in, slow range | typ | 30 | -0.0004604 | 0.00005134 | 0.0004459 | mV | -1 to 1 mV | met | extracted | `signoff run signoff/aaf.toml` |
 
 ## Stretch rows
 
@@ -113,8 +124,8 @@ These rows are printed and gate nothing. The noise is estimated from .noise, and
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Output noise, 1 kHz to 1 MHz, fast range (estimated from .noise) | every corner | 31.52 (fast_cold) | 38.68 | 47.75 (slow_hot) | uV | at most 60 uV | met (stretch) | extracted | `signoff run signoff/aaf.toml` |
-| Output offset, untrimmed | mean - 3 sigma, mean and mean + 3 sigma of 30 samples at typ | -5.839 | -0.3438 | 5.151 | mV | -10 to 10 mV | met (stretch) | extracted | `signoff run signoff/aaf.toml` |
+| Output noise, 1 kHz to 1 MHz, fast range (estimated from .noise) | every corner | 31.47 (fast_cold) | 38.62 | 47.66 (slow_hot) | uV | at most 60 uV | met (stretch) | extracted | `signoff run signoff/aaf.toml` |
+| Output offset, untrimmed | mean - 3 sigma, mean and mean + 3 sigma of 30 samples at typ | -4.166 | -0.009206 | 4.148 | mV | -10 to 10 mV | met (stretch) | extracted | `signoff run signoff/aaf.toml` |
 
 ## Range change settling
 
@@ -125,12 +136,12 @@ settle_us of the function bench is the longest time after each change (power up,
 | typ | 3.3 | 11.23 |
 | slow_cold | 3.0 | 13.43 |
 | slow_cold | 3.6 | 13.42 |
-| slow_hot | 3.0 | 13.85 |
+| slow_hot | 3.0 | 13.84 |
 | slow_hot | 3.6 | 13.84 |
-| fast_cold | 3.6 | 9.043 |
-| fast_hot | 3.6 | 9.320 |
+| fast_cold | 3.6 | 9.041 |
+| fast_hot | 3.6 | 9.316 |
 
-settle_us ranges from 9.043 us (fast_cold) to 13.85 us (slow_hot).
+settle_us ranges from 9.041 us (fast_cold) to 13.84 us (slow_hot).
 
 ![Output of the function bench around power-up and each range change at every corner](function.png)
 
@@ -142,16 +153,16 @@ Rejection is the ratio of a small signal on vdd to what reaches out, in positive
 
 | Range | Frequency | Min | Typ | Max | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|
-| fast | 10 kHz | 69.88 (slow_hot) | 71.36 | 72.53 (fast_cold) | dB | extracted | `make psrr` |
-| fast | 100 kHz | 50.13 (slow_hot) | 51.60 | 52.84 (fast_cold) | dB | extracted | `make psrr` |
-| fast | 1 MHz | 28.13 (slow_hot) | 30.95 | 32.56 (fast_cold) | dB | extracted | `make psrr` |
-| fast | 10 MHz | 11.30 (slow_hot) | 13.79 | 16.24 (fast_cold) | dB | extracted | `make psrr` |
-| fast | worst, 1 kHz to 100 MHz | 7.052 (slow_hot) | 7.583 | 8.195 (fast_cold) | dB | extracted | `make psrr` |
-| slow | 10 kHz | 73.00 (slow_hot) | 74.89 | 76.19 (fast_cold) | dB | extracted | `make psrr` |
-| slow | 100 kHz | 52.20 (slow_hot) | 53.91 | 55.45 (fast_cold) | dB | extracted | `make psrr` |
-| slow | 1 MHz | 34.28 (slow_hot) | 38.58 | 41.94 (fast_cold) | dB | extracted | `make psrr` |
-| slow | 10 MHz | 11.50 (slow_hot) | 14.21 | 16.91 (fast_cold) | dB | extracted | `make psrr` |
-| slow | worst, 1 kHz to 100 MHz | 6.904 (fast_hot) | 7.449 | 8.087 (fast_cold) | dB | extracted | `make psrr` |
+| fast | 10 kHz | 71.33 (slow_hot) | 72.35 | 73.19 (fast_cold) | dB | extracted | `make psrr` |
+| fast | 100 kHz | 51.73 (slow_hot) | 52.67 | 53.57 (fast_cold) | dB | extracted | `make psrr` |
+| fast | 1 MHz | 33.49 (fast_hot) | 34.19 | 35.19 (slow_cold) | dB | extracted | `make psrr` |
+| fast | 10 MHz | 34.96 (fast_cold) | 35.86 | 37.22 (slow_hot) | dB | extracted | `make psrr` |
+| fast | worst, 1 kHz to 100 MHz | 30.59 (slow_cold) | 33.08 | 33.96 (slow_hot) | dB | extracted | `make psrr` |
+| slow | 10 kHz | 75.04 (slow_hot) | 76.42 | 77.26 (fast_cold) | dB | extracted | `make psrr` |
+| slow | 100 kHz | 57.72 (fast_hot) | 58.62 | 59.46 (slow_cold) | dB | extracted | `make psrr` |
+| slow | 1 MHz | 52.75 (fast_hot) | 54.31 | 55.39 (slow_cold) | dB | extracted | `make psrr` |
+| slow | 10 MHz | 39.32 (slow_cold) | 41.25 | 45.94 (fast_hot) | dB | extracted | `make psrr` |
+| slow | worst, 1 kHz to 100 MHz | 30.07 (slow_cold) | 33.04 | 34.83 (fast_hot) | dB | extracted | `make psrr` |
 
 ![Supply rejection in both ranges at every corner](psrr.png)
 
@@ -161,10 +172,10 @@ Supply rejection in both ranges at every corner, extracted, from `make psrr`.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Lowest floating bank plate voltage, input at and between the rails | slow_cold, slow_hot, fast_cold, fast_hot at vdd = 3.6 V | -0.2850 (slow_cold, vdd = 3.6 V) |  | -0.1143 (fast_hot, vdd = 3.6 V) | V | at least -0.3 V | met | extracted | `signoff run signoff/aaf.toml` |
-| Largest gate-oxide voltage in aaf_core, input at and between the rails | slow_cold, slow_hot, fast_cold, fast_hot at vdd = 3.6 V | 3.320 (fast_cold, vdd = 3.6 V) |  | 3.396 (fast_hot, vdd = 3.6 V) | V | at most 3.6 V | met | extracted | `signoff run signoff/aaf.toml` |
+| Lowest floating bank plate voltage, input at and between the rails | slow_cold, slow_hot, fast_cold, fast_hot at vdd = 3.6 V | -0.2842 (slow_cold, vdd = 3.6 V) |  | -0.1149 (fast_hot, vdd = 3.6 V) | V | at least -0.3 V | met | extracted | `signoff run signoff/aaf.toml` |
+| Largest gate-oxide voltage in aaf_core, input at and between the rails | slow_cold, slow_hot, fast_cold, fast_hot at vdd = 3.6 V | 3.319 (fast_cold, vdd = 3.6 V) |  | 3.564 (fast_hot, vdd = 3.6 V) | V | at most 3.6 V | met | extracted | `signoff run signoff/aaf.toml` |
 
-The output recovers within 28.35 us (slow_hot, vdd = 3.6 V) of the end of an overload or a range change while overloaded, and within 9.908 us at best (fast_cold, vdd = 3.6 V). recovery_us has no row and is printed by each run of the overload bench (`signoff run signoff/aaf.toml`).
+The output recovers within 28.78 us (slow_hot, vdd = 3.6 V) of the end of an overload or a range change while overloaded, and within 9.915 us at best (fast_cold, vdd = 3.6 V). recovery_us has no row and is printed by each run of the overload bench (`signoff run signoff/aaf.toml`).
 
 ## Model
 
@@ -172,8 +183,8 @@ The Verilog-A model takes its parameters from block runs at each corner and is c
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Model -3 dB corner against the transistors, fast range | every corner | 0.08620 (slow_cold) | 0.1453 | 0.1988 (fast_hot) | % | at most 5 % | met | model | `signoff run signoff/aaf.toml` |
-| Model -3 dB corner against the transistors, slow range | every corner | 0.006655 (slow_hot) | 0.009607 | 0.01137 (fast_cold) | % | at most 5 % | met | model | `signoff run signoff/aaf.toml` |
+| Model -3 dB corner against the transistors, fast range | every corner | 0.1359 (slow_hot) | 0.1765 | 0.2650 (fast_cold) | % | at most 5 % | met | model | `signoff run signoff/aaf.toml` |
+| Model -3 dB corner against the transistors, slow range | every corner | 0.005813 (slow_hot) | 0.009619 | 0.01260 (fast_cold) | % | at most 5 % | met | model | `signoff run signoff/aaf.toml` |
 
 ![AC magnitude of the model against the transistors](model.png)
 
@@ -206,10 +217,10 @@ With the fast-range node capacitance at X and Y and the switch resistance set to
 
 | Part | Area (um2) | Source |
 |---|---|---|
-| aaf_core, drawn | 86,938 | signoff's figure, `signoff run signoff/aaf_core.toml` |
+| aaf_core, drawn | 100,152 | signoff's figure, `signoff run signoff/aaf_core.toml` |
 | cap_cmim of aaf, 120 instances | 79,338 | estimate, w times l of cells/aaf.spice |
 | rppd of aaf, 16 segments | 214 | estimate, w times l of cells/aaf.spice |
-| whole filter | 166,491 | estimate, the sum of the above |
+| whole filter | 179,704 | estimate, the sum of the above |
 
 The estimate of the whole filter counts plate and body area only. It leaves out spacing, the Metal1 shield margin, resistor heads and the wiring between the parts, which are not drawn yet.
 

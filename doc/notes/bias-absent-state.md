@@ -31,7 +31,7 @@ Each was seen in the powerup bench, on the schematic under plain ngspice with ea
 | A pull-down that emptied the pin once idle rose made the DC operating point fall back to the transient one. | Its loop through xmd1 has a gain above one, so the operating-point search met two states along its way. | Removed. |
 | Gating the range block's logic with ready (a nand in place of its first inverter) left rx floating when ready fell, and fast_n's edge lifted it to 3.40 V at 3.6 V on the schematic and 3.65 V extracted. Moving the gate to the second stage kept rx driven, but the whole filter's operating point then fell back at slow_cold. | rx is held only by the restorer, which the nand turned off, and every change of the logic chain moved the operating-point search of the rails and their logic. | The gating acts on xmrx's gate and on rx alone: off takes xmrx's gate from vsw to vlo and pulls rx to vss. |
 | xm3 saw 3.31 V from gate to drain on the extracted core when ibias returned. | biasn, released first, was coupled 55 mV below vss by idle's falling edge while gp still sat at gp_off. | pquiet held too, so nothing lifts gp before ready rises, and biasn released last by off. |
-| The model bench's deck of aaf_core alone in the slow range, and then three mismatch samples at typ of the ac, offset and op benches, fell back to the transient operating point. | The sense's threshold lies on the path of the operating-point search, and small changes of xmd1 and xmd2 moved which runs failed. | xmd2 at 0.5/12 um, with which `signoff run signoff/aaf.toml` ran every operating point without the fallback. |
+| The model bench's deck of aaf_core alone in the slow range, the stability bench of aaf_core alone, and mismatch samples at typ of the ac, offset and op benches fell back to the transient operating point. | The sense's threshold lies on the path of the operating-point search, and small changes of xmd1 and xmd2 moved which runs failed: a pull-up of 0.5/12 um left only core_phase_margin at slow_cold without a value, 0.5/13, 0.5/15 and 0.5/16 um and xmd1 at 5 or 12 um left three to eight runs. | xmd2 at 0.5/14 um, with which one run falls back: mismatch sample 2 at typ in the ac, offset and op benches. It stays open in `signoff/pending` (op_fallback). |
 
 ## Results
 

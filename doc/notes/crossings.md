@@ -53,3 +53,24 @@ The block benches drive one block alone on the schematic of its cell, because `s
 | C2 keeper | 5.53 kOhm | 4.68 kOhm |
 
 The rails and the amplifier work at both crossings, the switches stay within the 100 Ohm of the plan, and both keepers stay well inside the 5 us of the plan with their banks (2.0 us for C1 at ss_bcs_cold). The range block depends on its transistors and on the ratios of the rails, which the passives do not move, so its figures at ss_bcs_cold equal those of slow_cold.
+
+## Bias-absent state, supply rejection and range change
+
+The blocks that changed with the bias-absent state, the bypass of gp to vdd and the gating of the range block were run at both crossings once more: `signoff sim CROSS powerup psrr stability change op ac ota --corner ss_bcs_cold,ff_wcs_hot --samples 0 -j 4`, where CROSS is the same scratch configuration. The netlist was the extracted core with the sense's pull-up xmd2 at 0.5/12 um, one step before the 0.5/14 um of the cells, so the figures below stand for that variant. None of the runs fell back to ngspice's transient op.
+
+| Figure | ss_bcs_cold | ff_wcs_hot | Limit |
+|---|---|---|---|
+| fc_fast, fc_slow | 1.2232 MHz, 124.08 kHz | 812.9 kHz, 81.35 kHz | |
+| ratio | 9.858 | 9.992 | 9.7 to 10.3 |
+| attenuation at 30 fc, fast and slow | 46.5 dB, 55.6 dB | 45.1 dB, 57.1 dB | at least 35 dB |
+| phase margin | 71.9 deg | 76.3 deg | at least 55 deg |
+| supply current without ibias, at 3.0 V and at 3.6 V | 0.0636 mA, 0.0763 mA | 0.0593 mA, 0.0828 mA | at most 0.1 mA |
+| highest out without ibias | 0.0007 V | 0.0080 V | at most 0.1 V |
+| return to 5 mV of the input | 1.20 us | 1.64 us | at most 20 us |
+| gate_max_v, powerup bench at 3.0 V and at 3.6 V | 2.74 V, 3.29 V | 2.74 V, 3.30 V (3.298 V) | at most 3.3 V |
+| supply rejection at 1 MHz, fast and slow | 34.1 dB, 54.8 dB | 34.7 dB, 53.1 dB | at least 40 dB |
+| worst supply rejection up to 100 MHz, fast and slow | 32.7 dB, 31.9 dB | 33.6 dB, 34.1 dB | at least 20 dB |
+| range change, excursion and settling | 1.439 V, 9.3 us | 1.413 V, 14.2 us | 0.25 V, 40 us |
+| amplifier alone: gain, unity-gain frequency, zout at 30 MHz | 77.7 dB, 27.5 MHz, 113 Ohm | 75.5 dB, 17.2 MHz, 166 Ohm | |
+
+The crossings miss the same two rows as the five corners (supply rejection at 1 MHz in the fast range, and the excursion of the range change), both open in `signoff/pending`. The gate-oxide voltage at ff_wcs_hot and 3.6 V comes within 2 mV of its limit, at the held gates of the bias-absent state.
