@@ -35,7 +35,8 @@ signoff: pex model
 signoff-core: layout lvs-schematic
 	signoff run signoff/aaf_core.toml
 
-# supply rejection alone at the five corners; the curves land in build/signoff/psrr/spec/psrr/CORNER
+# supply rejection alone at the five corners, outside make test since signoff run holds its rows;
+# the curves land in build/signoff/psrr/spec/psrr/CORNER
 psrr: pex
 	signoff sim $(CONFIG) psrr --corner typ,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 --out build/signoff/psrr
 
@@ -114,8 +115,8 @@ op-count: pex
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/aaf_core.gds doc/aaf_core_layout.png
 
-# datasheet and its plots, from the output folders of signoff run on both configurations (and make psrr
-# once signoff/aaf.toml lists that bench)
+# datasheet and its plots, from the output folders of signoff run on both configurations; the supply
+# rejection curves come from the psrr bench of the same run
 AAF_RUN ?= build/signoff/aaf
 CORE_RUN ?= build/signoff/aaf_core
 PSRR_RUN ?= $(AAF_RUN)

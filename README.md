@@ -175,13 +175,13 @@ The input pair is common-centroid with dummies, the mirror load interleaved, the
 ## Use
 
     make             # every bench at the typical corner, printing its figures
-    make test        # the CI check: pytest, signoff run on signoff/aaf.toml and signoff/aaf_core.toml, make psrr and make rating
+    make test        # the CI check: pytest, signoff run on signoff/aaf.toml and signoff/aaf_core.toml, and make rating
     make layout      # build/layout/aaf_core.gds
     make pex         # the extracted core with its parallel fingers merged, build/pex/aaf_core.spice
     make bench-NAME  # one bench alone under plain ngspice at typ
     make op-count    # operating points reached only through the transient fallback
     make model       # build/model/aaf.osdi from model/aaf.va with OpenVAF
-    make psrr        # supply rejection at the five corners, build/signoff/psrr (part of make test)
+    make psrr        # supply rejection alone at the five corners, build/signoff/psrr (signoff run holds its rows)
     make rating      # the input at the edges of its rating at 3.6 V, build/signoff/rating (part of make test)
     make model-dr5   # the model without node capacitance and switch resistance, outside CI
     make sweeps      # long sweeps on the model at every corner, doc/sweeps and doc/model_sweeps.png, outside CI
