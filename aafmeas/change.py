@@ -1,7 +1,6 @@
 """Excursion and settling of the output through each range change with a DC input."""
 
 import argparse
-import csv
 import os
 import sys
 from pathlib import Path
@@ -11,6 +10,7 @@ import numpy as np
 from aafmeas import function, overload, waves
 
 KINDS = {"to_slow": 3, "to_fast": 3}
+COLUMNS = ["kind", "name", "start_s", "stop_s", "excursion_v", "excursion_at_s", "final_v", "settle_us"]
 
 
 def excursion(time, signal_in, out, start, end):
@@ -55,14 +55,6 @@ def measure(folder):
     return rows, unsettled
 
 
-def write_csv(path, rows):
-    columns = ["kind", "name", "start_s", "stop_s", "excursion_v", "excursion_at_s", "final_v", "settle_us"]
-    with open(path, "w", newline="") as stream:
-        writer = csv.DictWriter(stream, columns)
-        writer.writeheader()
-        writer.writerows(rows)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", type=Path, default=Path(os.environ.get("SIGNOFF_DIR") or "."))
@@ -70,7 +62,7 @@ def main(argv=None):
 
     try:
         rows, unsettled = measure(args.dir)
-        write_csv(args.dir / "changes.csv", rows)
+        waves.write_rows(args.dir / "changes.csv", COLUMNS, rows)
     except (OSError, ValueError) as error:
         print(f"change: {error}", file=sys.stderr)
         return 1

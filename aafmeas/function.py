@@ -1,7 +1,6 @@
 """Alias rejection, passband gain and settling of the function bench."""
 
 import argparse
-import csv
 import os
 import sys
 from pathlib import Path
@@ -12,6 +11,8 @@ from aafmeas import spectrum, waves
 
 KINDS = {"window": 4, "change": 3}
 TAIL = 0.05
+COLUMNS = ["kind", "name", "start_s", "stop_s", "gain_pass_db", "gain_alias_db", "rejection_db", "final_v",
+           "settle_us"]
 
 
 def gain_db(time, signal, reference, frequency, start, stop):
@@ -82,15 +83,6 @@ def measure(folder):
     return rows, unsettled
 
 
-def write_csv(path, rows):
-    columns = ["kind", "name", "start_s", "stop_s", "gain_pass_db", "gain_alias_db", "rejection_db",
-               "final_v", "settle_us"]
-    with open(path, "w", newline="") as stream:
-        writer = csv.DictWriter(stream, columns)
-        writer.writeheader()
-        writer.writerows(rows)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", type=Path, default=Path(os.environ.get("SIGNOFF_DIR") or "."))
@@ -98,7 +90,7 @@ def main(argv=None):
 
     try:
         rows, unsettled = measure(args.dir)
-        write_csv(args.dir / "function_windows.csv", rows)
+        waves.write_rows(args.dir / "function_windows.csv", COLUMNS, rows)
     except (OSError, ValueError) as error:
         print(f"function: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,6 @@
 """Recovery of the output after an input overload and after a range change while overloaded."""
 
 import argparse
-import csv
 import os
 import sys
 from pathlib import Path
@@ -11,6 +10,7 @@ import numpy as np
 from aafmeas import function, waves
 
 KINDS = {"recovery": 3}
+COLUMNS = ["name", "start_s", "stop_s", "final_v", "drift_v", "recovery_us"]
 
 
 def drift(time, out, start, end):
@@ -48,13 +48,6 @@ def measure(folder):
     return rows, unsettled
 
 
-def write_csv(path, rows):
-    with open(path, "w", newline="") as stream:
-        writer = csv.DictWriter(stream, ["name", "start_s", "stop_s", "final_v", "drift_v", "recovery_us"])
-        writer.writeheader()
-        writer.writerows(rows)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", type=Path, default=Path(os.environ.get("SIGNOFF_DIR") or "."))
@@ -62,7 +55,7 @@ def main(argv=None):
 
     try:
         rows, unsettled = measure(args.dir)
-        write_csv(args.dir / "overload_recovery.csv", rows)
+        waves.write_rows(args.dir / "overload_recovery.csv", COLUMNS, rows)
     except (OSError, ValueError) as error:
         print(f"overload: {error}", file=sys.stderr)
         return 1

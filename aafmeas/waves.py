@@ -1,5 +1,6 @@
 """Reading what the benches write: ngspice wrdata files and window lists."""
 
+import csv
 import re
 from pathlib import Path
 
@@ -110,6 +111,14 @@ def read_plan(path, kinds):
                 raise ValueError(f"{path}: line {number}: {field!r} is not a number")
         plan.append((kind, name, [float(field) for field in fields[2:]]))
     return plan
+
+
+def write_rows(path, columns, rows):
+    """A measurement's rows as a CSV file beside the run's data."""
+    with open(path, "w", newline="") as stream:
+        writer = csv.DictWriter(stream, columns)
+        writer.writeheader()
+        writer.writerows(rows)
 
 
 def _is_number(text):
