@@ -81,7 +81,7 @@ Supply rejection is held by project rows on the psrr bench. The output PMOS's ga
 
 ## CPU time
 
-`.ci/run` on a clean clone of commit 4d715f6 took 6.0 minutes of wall time and 33 minutes of CPU on 8 cores (user and system time of the whole script), with both configurations at SIGNOFF PASS. The spec check of `signoff/aaf.toml` took 245 s of wall time and its two circuit faults 13 s, and `signoff/aaf_core.toml` with its layout fault about 45 s. Most of the CPU goes into the seven function runs, each 102 s of CPU at typ and up to 171 s at fast_cold on the extracted core, against a budget of 120 s, which stays open in `signoff/pending` (`doc/notes/function-bench-time.md`). An overload run takes 15 to 38 s, a model run 7 to 14 s, a psrr run under 3 s and a rating run about 16 s. One op run takes about 45 s at slow_cold and one ac run about 8 s. The block benches range, rails and ota have no rows, so `signoff run` does not run them; each takes under 0.5 s of CPU per corner. The function bench's time-out is 25 minutes.
+`.ci/run` on a clean clone of commit 8003f70 took 6.2 minutes of wall time and 38 minutes of CPU on 8 cores (user and system time of the whole script, with an empty HOME), with `signoff/aaf.toml` at SIGNOFF OPEN (the two missed rows of `signoff/pending`) and `signoff/aaf_core.toml` at SIGNOFF PASS. The spec check of `signoff/aaf.toml` took 274 s of wall time and its two circuit faults 12 s, and `signoff/aaf_core.toml` with its layout fault about 40 s. Most of the CPU goes into the seven function runs, up to 171 s each at fast_cold on the extracted core in the last measurement, against a budget of 120 s, which stays open in `signoff/pending` (`doc/notes/function-bench-time.md`); the per-bench times were not measured again. The powerup bench now runs two power-ups of 84 us, about 9 to 11 s of CPU each on the schematic. The function bench's time-out is 25 minutes.
 
 ## Ports
 
