@@ -1,9 +1,6 @@
 """Excursion and settling of the output through each range change with a DC input."""
 
-import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -56,19 +53,9 @@ def measure(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--dir", type=Path, default=Path(os.environ.get("SIGNOFF_DIR") or "."))
-    args = parser.parse_args(argv)
-
-    try:
-        rows, unsettled = measure(args.dir)
-        waves.write_rows(args.dir / "changes.csv", COLUMNS, rows)
-    except (OSError, ValueError) as error:
-        print(f"change: {error}", file=sys.stderr)
-        return 1
-    if unsettled:
-        for text in unsettled:
-            print(f"change: {text} did not settle", file=sys.stderr)
+    folder = waves.run_folder(argv, __doc__)
+    rows = waves.checked_rows("change", measure, folder, "changes.csv", COLUMNS, "{} did not settle")
+    if rows is None:
         return 1
 
     for row in rows:

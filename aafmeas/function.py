@@ -1,9 +1,6 @@
 """Alias rejection, passband gain and settling of the function bench."""
 
-import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -84,19 +81,10 @@ def measure(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--dir", type=Path, default=Path(os.environ.get("SIGNOFF_DIR") or "."))
-    args = parser.parse_args(argv)
-
-    try:
-        rows, unsettled = measure(args.dir)
-        waves.write_rows(args.dir / "function_windows.csv", COLUMNS, rows)
-    except (OSError, ValueError) as error:
-        print(f"function: {error}", file=sys.stderr)
-        return 1
-    if unsettled:
-        for text in unsettled:
-            print(f"function: change {text} did not settle", file=sys.stderr)
+    folder = waves.run_folder(argv, __doc__)
+    rows = waves.checked_rows("function", measure, folder, "function_windows.csv", COLUMNS,
+                              "change {} did not settle")
+    if rows is None:
         return 1
 
     windows = [row for row in rows if row["kind"] == "window"]

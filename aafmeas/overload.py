@@ -1,9 +1,6 @@
 """Recovery of the output after an input overload and after a range change while overloaded."""
 
-import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -49,19 +46,9 @@ def measure(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--dir", type=Path, default=Path(os.environ.get("SIGNOFF_DIR") or "."))
-    args = parser.parse_args(argv)
-
-    try:
-        rows, unsettled = measure(args.dir)
-        waves.write_rows(args.dir / "overload_recovery.csv", COLUMNS, rows)
-    except (OSError, ValueError) as error:
-        print(f"overload: {error}", file=sys.stderr)
-        return 1
-    if unsettled:
-        for text in unsettled:
-            print(f"overload: recovery {text}", file=sys.stderr)
+    folder = waves.run_folder(argv, __doc__)
+    rows = waves.checked_rows("overload", measure, folder, "overload_recovery.csv", COLUMNS, "recovery {}")
+    if rows is None:
         return 1
 
     longest = max(rows, key=lambda row: row["recovery_us"])

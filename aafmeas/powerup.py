@@ -1,9 +1,6 @@
 """Supply current and out while ibias is absent, and the return of out to the input once ibias flows again."""
 
-import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -15,7 +12,7 @@ LEVELS = ("low", "high")
 
 
 def current(data, source):
-    """Current that a supply source delivers, from the i(source) vector that ngspice writes (negative when it supplies)."""
+    """Current that a supply source delivers, from ngspice's i(source) vector, which is negative when it supplies."""
     wanted = f"i({source})".lower()
     for name, values in data.items():
         if name.lower() == wanted:
@@ -95,12 +92,8 @@ def measure(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--dir", type=Path, default=Path(os.environ.get("SIGNOFF_DIR") or "."))
-    args = parser.parse_args(argv)
-
     try:
-        rows = measure(args.dir)
+        rows = measure(waves.run_folder(argv, __doc__))
     except (OSError, ValueError) as error:
         print(f"powerup: {error}", file=sys.stderr)
         return 1

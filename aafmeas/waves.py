@@ -1,7 +1,10 @@
 """Reading what the benches write: ngspice wrdata files and window lists."""
 
+import argparse
 import csv
+import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -119,6 +122,26 @@ def write_rows(path, columns, rows):
         writer = csv.DictWriter(stream, columns)
         writer.writeheader()
         writer.writerows(rows)
+
+
+def run_folder(argv, description):
+    """The run folder of a post step: --dir, or $SIGNOFF_DIR, or the current folder."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--dir", type=Path, default=Path(os.environ.get("SIGNOFF_DIR") or "."))
+    return parser.parse_args(argv).dir
+
+
+def checked_rows(label, measure, folder, table, columns, unsettled="{} did not settle"):
+    """Rows of a measurement that also lists what did not settle, written to table; None after printing why not."""
+    try:
+        rows, failed = measure(folder)
+        write_rows(folder / table, columns, rows)
+    except (OSError, ValueError) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return None
+    for text in failed:
+        print(f"{label}: {unsettled.format(text)}", file=sys.stderr)
+    return None if failed else rows
 
 
 def _is_number(text):
